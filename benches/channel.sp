@@ -1,0 +1,52 @@
+antsubrx channel from power-down: calibration, supply current and conversion gain
+.include $ROOT/benches/application.inc
+.include $ROOT/spice/sar_ctrl.spice
+.include $ROOT/spice/antsubrx.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref_supply 0 {vdd}
+
+* enable and calibration clock with real edges through 100 ohm
+ven en_src 0 pwl(0 0 1n 0 1.2n {vddd})
+ren en_src en 100
+vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n 249.8n 500n)
+rclk clk_src clk_cal 100
+
+* LO: 0 dBm from 50 ohm
+vlo lo_src 0 sin(0 0.632 200meg)
+rlo lo_src lo_in 50
+xlobal lo_in lo_p lo_n lo_balun
+
+* RF: terminated and silent to 13 us, then -70 dBm at 401 MHz
+vrf rf_src 0 sin(0 200u 401meg 13u)
+rrf rf_src rf_in 50
+xrfbal rf_in bal_p bal_n rf_balun
+xrfnet bal_p bal_n rf_p rf_n rf_network
+
+xiref vdda vref_supply iref iref_source
+
+xdut rf_p rf_n lo_p lo_n iref clk_cal en bb_p bb_n cal_done
++ trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 vddd 0 antsubrx
+
+* loads
+cbp bb_p 0 2p
+cbn bb_n 0 2p
+cdone cal_done 0 10f
+ct5 trim5 0 10f
+ct4 trim4 0 10f
+ct3 trim3 0 10f
+ct2 trim2 0 10f
+ct1 trim1 0 10f
+ct0 trim0 0 10f
+
+.control
+save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
+tran 50p 17u 0 50p
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt v(bb_p) v(bb_n) v(en) v(cal_done) i(vdda) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import numpy as np
+
+integrate = getattr(np, 'trapezoid', None) or np.trapz
+
+LO_PERIOD = 5e-9
+IF_FREQUENCY = 1e6
+TONE_REFERENCE = 100e-6
+SETTLE_BAND = 2e-3
+FINAL_WINDOW = (12e-6, 13e-6)
+GAIN_WINDOW = (14e-6, 17e-6)
+TRIM_COLUMNS = ['v(trim5)', 'v(trim4)', 'v(trim3)', 'v(trim2)', 'v(trim1)', 'v(trim0)']
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path):
+    if not os.path.exists(path):
+        raise MeasurementError('no waveform file %s' % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != 'time':
+            raise MeasurementError('%s has no vector names in its first line' % path)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasurementError('%s holds a line that is not numbers: %s' % (path, error))
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasurementError('%s has %d columns for %d names' % (path, data.shape[1], len(header)))
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def crossing(time, signal, level, after=0.0):
+    above = signal > level
+    for index in range(1, len(time)):
+        if time[index] >= after and above[index] and not above[index - 1]:
+            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return None
+
+
+def window_mean(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError('the run does not cover %.3g to %.3g s' % (start, stop))
+    return integrate(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def period_means(time, signal, start, stop, period):
+    edges = np.arange(start, stop + period / 2, period)
+    centres, means = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (time >= low) & (time < high)
+        if np.count_nonzero(inside) >= 2:
+            centres.append(high)
+            means.append(signal[inside].mean())
+    return np.array(centres), np.array(means)
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise MeasurementError('the run does not cover the tone window')
+    t, v = time[inside], signal[inside]
+    span = t[-1] - t[0]
+    v = v - integrate(v, t) / span
+    phasor = integrate(v * np.exp(-2j * math.pi * frequency * t), t) * 2 / span
+    return abs(phasor)
+
+
+def measure(table, vddd):
+    for name in ['v(bb_p)', 'v(bb_n)', 'v(en)', 'v(cal_done)', 'i(vdda)']:
+        if name not in table:
+            raise MeasurementError('vector %s missing' % name)
+    time = table['time']
+    diff = table['v(bb_p)'] - table['v(bb_n)']
+    figures = {}
+
+    enable = crossing(time, table['v(en)'], vddd / 2)
+    if enable is None:
+        raise MeasurementError('en never rises')
+    done = crossing(time, table['v(cal_done)'], vddd / 2, after=enable)
+    final = window_mean(time, diff, *FINAL_WINDOW)
+
+    centres, means = period_means(time, diff, enable, FINAL_WINDOW[1], LO_PERIOD)
+    outside = np.nonzero(np.abs(means - final) > SETTLE_BAND)[0]
+    settled = centres[outside[-1]] if len(outside) else enable
+    notes = []
+    if done is None:
+        done = time[-1]
+        notes.append('cal_done never rose; cal_time_us is the length of the run')
+    figures['cal_done_us'] = (done - enable) * 1e6
+    figures['settle_us'] = (settled - enable) * 1e6
+    figures['cal_time_us'] = (max(done, settled) - enable) * 1e6
+    figures['final_offset_mv'] = abs(final) * 1e3
+    figures['final_signed_mv'] = final * 1e3
+    figures['idd_ma'] = -window_mean(time, table['i(vdda)'], *FINAL_WINDOW) * 1e3
+
+    if all(name in table for name in TRIM_COLUMNS):
+        at = np.searchsorted(time, FINAL_WINDOW[0])
+        code = 0
+        for name in TRIM_COLUMNS:
+            code = 2 * code + int(table[name][at] > vddd / 2)
+        figures['trim_code'] = code
+
+    if time[-1] >= GAIN_WINDOW[1] - LO_PERIOD:
+        amplitude = tone_amplitude(time, diff, IF_FREQUENCY, *GAIN_WINDOW)
+        figures['if_amplitude_mv'] = amplitude * 1e3
+        figures['conv_gain_db'] = 20 * math.log10(max(amplitude, 1e-12) / TONE_REFERENCE)
+    return figures, notes
+
+
+def main(argv):
+    folder = os.environ.get('SIGNOFF_DIR', '.')
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, 'channel.txt')
+    vddd = float(os.environ.get('SIGNOFF_VDDD', os.environ.get('SIGNOFF_VDD', '1.8')))
+    try:
+        figures, notes = measure(read_table(path), vddd)
+    except MeasurementError as error:
+        print('channel_post: %s' % error, file=sys.stderr)
+        return 1
+    for note in notes:
+        print('note: %s' % note)
+    for name, value in figures.items():
+        print('%s = %.6g' % (name, value))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main(sys.argv))
