@@ -28,7 +28,7 @@ xiref_a vdda vref_supply iref_a iref_source
 xbias_a iref_a en enb vcm_a ib_mix_a ib_tia_a ib_dac_a ib_cmp_a vdda 0 bias
 xlo_a lo_p lo_n g_p g_n vg_a enb 0 lo_input
 xmix_a rfa_p rfa_n ifa_p ifa_n g_p g_n vg_a vcm_a ib_mix_a vdda 0 mixer
-xtia_a ifa_p ifa_n bba_p bba_n vcm_a ib_tia_a en enb vdda 0 tia
+xtia_a ifa_p ifa_n bba_p bba_n bba_p bba_n vcm_a ib_tia_a en enb vdda 0 tia
 xdac_a t0 t1 t2 t3 t4 t5 half ifa_p ifa_n ib_dac_a en enb vdda 0 trim_dac
 xcmp_a bba_p bba_n 0 0 cmpa_out ib_cmp_a vdda 0 comparator
 cbap bba_p 0 2p
@@ -46,7 +46,7 @@ egp gf_p vg_high vg 0 1
 egn gf_n vg_low vg 0 1
 vgp vg_high 0 0.45
 vgn vg_low 0 -0.45
-xtia if_p if_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
+xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
 xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
 xcmp bb_p bb_n 0 0 cmp_out ib_cmp vdda 0 comparator
 cbp bb_p 0 2p

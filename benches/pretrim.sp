@@ -27,7 +27,7 @@ xiref vdda vref_supply iref iref_source
 xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
 xlo lo_p lo_n g_p g_n vg enb 0 lo_input
 xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda 0 mixer
-xtia if_p if_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
+xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
 xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
 xcmp bb_p bb_n 0 0 cmp_out ib_cmp vdda 0 comparator
 cbp bb_p 0 2p

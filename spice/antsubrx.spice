@@ -34,7 +34,7 @@ xbuf_o5 s5 vssd vssd vddd vddd trim5 sky130_fd_sc_hd__buf_2
 xbias iref en_d enb_d vcm ib_mix ib_tia ib_dac ib_cmp vdda vssa bias
 xlo lo_p lo_n g_p g_n vg enb_d vssa lo_input
 xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda vssa mixer
-xtia if_p if_n bb_p bb_n vcm ib_tia en_d enb_d vdda vssa tia
+xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en_d enb_d vdda vssa tia
 xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en_d enb_d vdda vssa trim_dac
 xcmp bb_p bb_n comp_clk pre_en comp ib_cmp vdda vssa comparator
 .ends

@@ -1,0 +1,100 @@
+antsubrx tia loop stability by Middlebrook double injection
+.include $ROOT/benches/application.inc
+
+vdda vdda 0 {vdd}
+vref vref_supply 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+
+* silent terminated rf input
+rrf rf_in 0 50
+xrfbal rf_in bal_p bal_n rf_balun
+xrfnet bal_p bal_n rf_p rf_n rf_network
+
+xiref vdda vref_supply iref iref_source
+xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
+xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda 0 mixer
+
+* gate level reference from an idle copy of the mixer
+* Its gates sit on its own vg, so no current flows in its gate resistors.
+xmixref vcm vcm vcm vcm vg_ref vg_ref vg_ref vcm ib_ref vdda 0 mixer
+iref_mix ib_ref 0 10u
+
+* frozen switch gates, vgon is set to +0.45 (on) or -0.45 (off)
+egp g_p g_p_ofs vg_ref 0 1
+vgon g_p_ofs 0 0.45
+egn g_n g_n_ofs vg_ref 0 1
+vgoff g_n_ofs 0 -0.45
+
+* the loop is broken between the output stage (drv) and the output nodes (bb), which the channel joins
+xtia if_p if_n bb_p bb_n drv_p drv_n vcm ib_tia en enb vdda 0 tia
+vinj_p bb_p drv_p dc 0 ac 0
+vinj_n bb_n drv_n dc 0 ac 0
+iinj_p 0 bb_p dc 0 ac 0
+iinj_n 0 bb_n dc 0 ac 0
+
+* loads: pads, comparator preamp gates, trim dac outputs
+cbb_p bb_p 0 2p
+cbb_n bb_n 0 2p
+xpre_p pre_s bb_p pre_s pre_s sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xpre_n pre_s bb_n pre_s pre_s sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+vpre pre_s 0 1.1
+cdac_p if_p 0 50f
+cdac_n if_n 0 50f
+
+.control
+save v(bb_p) v(bb_n) v(drv_p) v(drv_n) v(if_p) v(if_n) v(vg_ref) i(vinj_p) i(vinj_n)
+set lm_valid = 1
+op
+echo "vcm_out = $&v(bb_p)"
+echo "vg_ref = $&v(vg_ref)"
+
+* one ac run per injection, state and mode: ac1 to ac8
+foreach gate 0.45 -0.45
+  alter vgon dc = $gate
+  foreach sign -1 1
+    alter vinj_p acmag = 1
+    alter vinj_n acmag = $sign
+    ac dec 40 1k 2g
+    alter vinj_p acmag = 0
+    alter vinj_n acmag = 0
+    alter iinj_p acmag = 1
+    alter iinj_n acmag = $sign
+    ac dec 40 1k 2g
+    alter iinj_p acmag = 0
+    alter iinj_n acmag = 0
+  end
+end
+
+* margins, computed in ngspice by meas in benches/loop_margin.ctl
+* antiphase injection (sign -1) gives the differential loop, in phase the common-mode loop
+set lm_worst = 1000
+set lm_sign = -1
+foreach pair 1 5
+  let lm_i = $pair + 1
+  setplot ac$&lm_i
+  let lm_tv = -(ac{$pair}.v(drv_p) + $lm_sign*ac{$pair}.v(drv_n))/(ac{$pair}.v(bb_p) + $lm_sign*ac{$pair}.v(bb_n))
+  let lm_ir = i(vinj_p) + $lm_sign*i(vinj_n)
+  let lm_ti = lm_ir/(2 - lm_ir)
+  source $ROOT/benches/loop_margin.ctl
+end
+set pm_dm = $lm_worst
+
+set lm_worst = 1000
+set lm_sign = 1
+foreach pair 3 7
+  let lm_i = $pair + 1
+  setplot ac$&lm_i
+  let lm_tv = -(ac{$pair}.v(drv_p) + $lm_sign*ac{$pair}.v(drv_n))/(ac{$pair}.v(bb_p) + $lm_sign*ac{$pair}.v(bb_n))
+  let lm_ir = i(vinj_p) + $lm_sign*i(vinj_n)
+  let lm_ti = lm_ir/(2 - lm_ir)
+  source $ROOT/benches/loop_margin.ctl
+end
+set pm_cm = $lm_worst
+
+if $lm_valid = 1
+  echo "pm_dm_deg = $pm_dm"
+  echo "pm_cm_deg = $pm_cm"
+end
+.endc
+.end
