@@ -1,0 +1,57 @@
+antsubrx headroom: smallest V_DS - V_DSsat over pairs, tails, loads, mirrors and the replica feed
+.include $ROOT/benches/application.inc
+
+vdda vdda 0 {vdd}
+vref vref_supply 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+
+* trim at mid-scale, preamp on, comparator reset
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vhalf half 0 {vdd}
+vpre pre_en 0 {vdd}
+vclk clk 0 0
+
+* LO stopped: the gates sit at vg, the mean of their swing
+rlo lo_in 0 50
+xlobal lo_in lo_p lo_n lo_balun
+rrf rf_in 0 50
+xrfbal rf_in bal_p bal_n rf_balun
+xrfnet bal_p bal_n rf_p rf_n rf_network
+xiref vdda vref_supply iref iref_source
+
+xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
+xlo lo_p lo_n g_p g_n vg enb 0 lo_input
+xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda 0 mixer
+xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
+xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
+xcmp bb_p bb_n clk pre_en cmp_out ib_cmp vdda 0 comparator
+cbp bb_p 0 2p
+cbn bb_n 0 2p
+
+.control
+op
+set worst_name = none
+let worst = 10
+foreach device xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8 xbias.xmn3.msky130_fd_pr__nfet_01v8 xbias.xmn4.msky130_fd_pr__nfet_01v8 xbias.xmn5.msky130_fd_pr__nfet_01v8 xbias.xmp6.msky130_fd_pr__pfet_01v8 xmix.xmpr.msky130_fd_pr__pfet_01v8 xtia.xmtail.msky130_fd_pr__pfet_01v8 xtia.xmsrcp.msky130_fd_pr__pfet_01v8 xtia.xmsrcn.msky130_fd_pr__pfet_01v8 xtia.xmctail.msky130_fd_pr__pfet_01v8 xtia.xmctailr.msky130_fd_pr__pfet_01v8 xtia.xminp.msky130_fd_pr__pfet_01v8_lvt xtia.xminn.msky130_fd_pr__pfet_01v8_lvt xtia.xmldp.msky130_fd_pr__nfet_01v8 xtia.xmldn.msky130_fd_pr__nfet_01v8 xtia.xmoutp.msky130_fd_pr__nfet_01v8_lvt xtia.xmoutn.msky130_fd_pr__nfet_01v8_lvt xtia.xmcms.msky130_fd_pr__pfet_01v8_lvt xtia.xmcmr.msky130_fd_pr__pfet_01v8_lvt
+  let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
+  echo "headroom $device $&margin"
+  if margin lt worst
+    let worst = margin
+    set worst_name = $device
+  end
+end
+let margin_mv = worst*1e3
+echo "worst device: $worst_name"
+echo "margin_mv = $&margin_mv"
+let vcm_v = v(vcm)
+let vg_v = v(vg)
+echo "vcm_v = $&vcm_v"
+echo "vg_v = $&vg_v"
+.endc
+.end
