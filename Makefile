@@ -14,6 +14,9 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -r $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+test: logic sar-test
+	python3 -m pytest -q tests
+
 clean:
 	rm -rf build
 
