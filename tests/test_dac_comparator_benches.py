@@ -11,7 +11,7 @@ PARAMS = '.param vdd=1.8 vddd=1.8'
 
 # R_F of 15 kohm with a gain large enough to hold the inputs together
 TIA = '''
-.subckt tia if_p if_n bb_p bb_n vcm ib en enb vdda vssa
+.subckt tia if_p if_n bb_p bb_n drv_p drv_n vcm ib en enb vdda vssa
 rfp if_p bb_n 15k
 rfn if_n bb_p 15k
 ep bb_p vcm if_p if_n 1e6
