@@ -53,6 +53,12 @@ cbp bb_p 0 2p
 cbn bb_n 0 2p
 
 .control
+noise v(bb_p,bb_n) vrf dec 1 1meg 1meg
+setplot noise1
+let circuit = onoise_spectrum^2
+let output_nv = onoise_spectrum*1e9
+echo "output_nv = $&output_nv"
+
 save v(bba_p) v(bba_n)
 tran 50p 2u 0 50p
 let diff = v(bba_p) - v(bba_n)
@@ -64,12 +70,8 @@ let amplitude = 2 * sqrt(cos_part^2 + sin_part^2) / 1.5e-6
 let gain_db = 20*log10(amplitude/100e-6)
 echo "gain_estimate_db = $&gain_db"
 
-noise v(bb_p,bb_n) vrf dec 1 1meg 1meg
-setplot noise1
-let circuit = onoise_spectrum[0]^2
 let source_one = 4 * 1.380649e-23 * 290 * 50 * (amplitude/200e-6)^2
-let nf_db = 10*log10((circuit + 2*source_one) / source_one)
-echo "output_nv = $&onoise_spectrum[0]"
+let nf_db = 10*log10((noise1.circuit + 2*source_one) / source_one)
 echo "nf_db = $&nf_db"
 .endc
 .end

@@ -35,14 +35,20 @@ vinj_n bb_n drv_n dc 0 ac 0
 iinj_p 0 bb_p dc 0 ac 0
 iinj_n 0 bb_n dc 0 ac 0
 
-* loads: pads, comparator preamp gates, trim dac outputs
+* loads: pads, the comparator with its preamp on, the trim DAC at mid-scale
 cbb_p bb_p 0 2p
 cbb_n bb_n 0 2p
-xpre_p pre_s bb_p pre_s pre_s sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xpre_n pre_s bb_n pre_s pre_s sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-vpre pre_s 0 1.1
-cdac_p if_p 0 50f
-cdac_n if_n 0 50f
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vhalf half 0 {vdd}
+vpre pre_en 0 {vdd}
+vclk cmp_clk 0 0
+xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
+xcmp bb_p bb_n cmp_clk pre_en cmp_out ib_cmp vdda 0 comparator
 
 .control
 save v(bb_p) v(bb_n) v(drv_p) v(drv_n) v(if_p) v(if_n) v(vg_ref) i(vinj_p) i(vinj_n)

@@ -10,14 +10,20 @@ xiref vdda vref_supply iref iref_source
 xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
 xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
 
-* loads: pads, comparator preamp gates, trim dac outputs
+* loads: pads, the comparator with its preamp on, the trim DAC at mid-scale
 cbb_p bb_p 0 2p
 cbb_n bb_n 0 2p
-xpre_p pre_s bb_p pre_s pre_s sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xpre_n pre_s bb_n pre_s pre_s sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-vpre pre_s 0 1.1
-cdac_p if_p 0 50f
-cdac_n if_n 0 50f
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vhalf half 0 {vdd}
+vpre pre_en 0 {vdd}
+vclk cmp_clk 0 0
+xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
+xcmp bb_p bb_n cmp_clk pre_en cmp_out ib_cmp vdda 0 comparator
 
 * half an ampere into if_p and out of if_n, so v(if_p, if_n) is the impedance of one side
 iin_p 0 if_p dc 0 ac 0.5

@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=src0}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=vdda}
-T {66.7 nA unit, 1/15 for 1.5% current sigma, saturated down to 1.2 V} 40 -166 0 0 0.2 0.2 {}
+T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 -166 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -50 0 0 {name=Msp0 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -80 0 1 {name=l13 lab=src0}
 C {lab_pin.sym} -420 -50 0 0 {name=l14 lab=t0}
@@ -62,17 +62,12 @@ T {minimum inverter} -960 -66 0 0 0.2 0.2 {}
 C {capa.sym} -1200 -100 0 0 {name=Cw0 m=1 value=3f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -1200 -130 0 1 {name=l29 lab=src0}
 C {lab_pin.sym} -1200 -70 0 1 {name=l30 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Mu1_0 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Mu1_0 L=15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l31 lab=vdda}
 C {lab_pin.sym} -20 200 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=src1}
 C {lab_pin.sym} 20 200 0 1 {name=l34 lab=vdda}
-T {66.7 nA unit, 1/15 for 1.5% current sigma, saturated down to 1.2 V} 40 234 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 200 0 0 {name=Mu1_1 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 170 0 1 {name=l35 lab=vdda}
-C {lab_pin.sym} 100 200 0 0 {name=l36 lab=ib}
-C {lab_pin.sym} 140 230 0 1 {name=l37 lab=src1}
-C {lab_pin.sym} 140 200 0 1 {name=l38 lab=vdda}
+T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 234 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 350 0 0 {name=Msp1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 320 0 1 {name=l39 lab=src1}
 C {lab_pin.sym} -420 350 0 0 {name=l40 lab=t1}
@@ -98,27 +93,12 @@ T {minimum inverter} -960 334 0 0 0.2 0.2 {}
 C {capa.sym} -1200 300 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -1200 270 0 1 {name=l55 lab=src1}
 C {lab_pin.sym} -1200 330 0 1 {name=l56 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mu2_0 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mu2_0 L=15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=src2}
 C {lab_pin.sym} 20 600 0 1 {name=l60 lab=vdda}
-T {66.7 nA unit, 1/15 for 1.5% current sigma, saturated down to 1.2 V} 40 634 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 600 0 0 {name=Mu2_1 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 570 0 1 {name=l61 lab=vdda}
-C {lab_pin.sym} 100 600 0 0 {name=l62 lab=ib}
-C {lab_pin.sym} 140 630 0 1 {name=l63 lab=src2}
-C {lab_pin.sym} 140 600 0 1 {name=l64 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 240 600 0 0 {name=Mu2_2 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 570 0 1 {name=l65 lab=vdda}
-C {lab_pin.sym} 220 600 0 0 {name=l66 lab=ib}
-C {lab_pin.sym} 260 630 0 1 {name=l67 lab=src2}
-C {lab_pin.sym} 260 600 0 1 {name=l68 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 360 600 0 0 {name=Mu2_3 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 570 0 1 {name=l69 lab=vdda}
-C {lab_pin.sym} 340 600 0 0 {name=l70 lab=ib}
-C {lab_pin.sym} 380 630 0 1 {name=l71 lab=src2}
-C {lab_pin.sym} 380 600 0 1 {name=l72 lab=vdda}
+T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 634 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 750 0 0 {name=Msp2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 720 0 1 {name=l73 lab=src2}
 C {lab_pin.sym} -420 750 0 0 {name=l74 lab=t2}
@@ -144,47 +124,12 @@ T {minimum inverter} -960 734 0 0 0.2 0.2 {}
 C {capa.sym} -1200 700 0 0 {name=Cw2 m=1 value=6f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -1200 670 0 1 {name=l89 lab=src2}
 C {lab_pin.sym} -1200 730 0 1 {name=l90 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mu3_0 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mu3_0 L=15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l91 lab=vdda}
 C {lab_pin.sym} -20 1000 0 0 {name=l92 lab=ib}
 C {lab_pin.sym} 20 1030 0 1 {name=l93 lab=src3}
 C {lab_pin.sym} 20 1000 0 1 {name=l94 lab=vdda}
-T {66.7 nA unit, 1/15 for 1.5% current sigma, saturated down to 1.2 V} 40 1034 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1000 0 0 {name=Mu3_1 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 970 0 1 {name=l95 lab=vdda}
-C {lab_pin.sym} 100 1000 0 0 {name=l96 lab=ib}
-C {lab_pin.sym} 140 1030 0 1 {name=l97 lab=src3}
-C {lab_pin.sym} 140 1000 0 1 {name=l98 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1000 0 0 {name=Mu3_2 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 970 0 1 {name=l99 lab=vdda}
-C {lab_pin.sym} 220 1000 0 0 {name=l100 lab=ib}
-C {lab_pin.sym} 260 1030 0 1 {name=l101 lab=src3}
-C {lab_pin.sym} 260 1000 0 1 {name=l102 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1000 0 0 {name=Mu3_3 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 970 0 1 {name=l103 lab=vdda}
-C {lab_pin.sym} 340 1000 0 0 {name=l104 lab=ib}
-C {lab_pin.sym} 380 1030 0 1 {name=l105 lab=src3}
-C {lab_pin.sym} 380 1000 0 1 {name=l106 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1000 0 0 {name=Mu3_4 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 970 0 1 {name=l107 lab=vdda}
-C {lab_pin.sym} 460 1000 0 0 {name=l108 lab=ib}
-C {lab_pin.sym} 500 1030 0 1 {name=l109 lab=src3}
-C {lab_pin.sym} 500 1000 0 1 {name=l110 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=Mu3_5 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l111 lab=vdda}
-C {lab_pin.sym} 580 1000 0 0 {name=l112 lab=ib}
-C {lab_pin.sym} 620 1030 0 1 {name=l113 lab=src3}
-C {lab_pin.sym} 620 1000 0 1 {name=l114 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1000 0 0 {name=Mu3_6 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 970 0 1 {name=l115 lab=vdda}
-C {lab_pin.sym} 700 1000 0 0 {name=l116 lab=ib}
-C {lab_pin.sym} 740 1030 0 1 {name=l117 lab=src3}
-C {lab_pin.sym} 740 1000 0 1 {name=l118 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1000 0 0 {name=Mu3_7 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 970 0 1 {name=l119 lab=vdda}
-C {lab_pin.sym} 820 1000 0 0 {name=l120 lab=ib}
-C {lab_pin.sym} 860 1030 0 1 {name=l121 lab=src3}
-C {lab_pin.sym} 860 1000 0 1 {name=l122 lab=vdda}
+T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 1034 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1150 0 0 {name=Msp3 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1120 0 1 {name=l123 lab=src3}
 C {lab_pin.sym} -420 1150 0 0 {name=l124 lab=t3}
@@ -210,87 +155,12 @@ T {minimum inverter} -960 1134 0 0 0.2 0.2 {}
 C {capa.sym} -1200 1100 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -1200 1070 0 1 {name=l139 lab=src3}
 C {lab_pin.sym} -1200 1130 0 1 {name=l140 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=Mu4_0 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=Mu4_0 L=15 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l141 lab=vdda}
 C {lab_pin.sym} -20 1400 0 0 {name=l142 lab=ib}
 C {lab_pin.sym} 20 1430 0 1 {name=l143 lab=src4}
 C {lab_pin.sym} 20 1400 0 1 {name=l144 lab=vdda}
-T {66.7 nA unit, 1/15 for 1.5% current sigma, saturated down to 1.2 V} 40 1434 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1400 0 0 {name=Mu4_1 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 1370 0 1 {name=l145 lab=vdda}
-C {lab_pin.sym} 100 1400 0 0 {name=l146 lab=ib}
-C {lab_pin.sym} 140 1430 0 1 {name=l147 lab=src4}
-C {lab_pin.sym} 140 1400 0 1 {name=l148 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1400 0 0 {name=Mu4_2 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 1370 0 1 {name=l149 lab=vdda}
-C {lab_pin.sym} 220 1400 0 0 {name=l150 lab=ib}
-C {lab_pin.sym} 260 1430 0 1 {name=l151 lab=src4}
-C {lab_pin.sym} 260 1400 0 1 {name=l152 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1400 0 0 {name=Mu4_3 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1370 0 1 {name=l153 lab=vdda}
-C {lab_pin.sym} 340 1400 0 0 {name=l154 lab=ib}
-C {lab_pin.sym} 380 1430 0 1 {name=l155 lab=src4}
-C {lab_pin.sym} 380 1400 0 1 {name=l156 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1400 0 0 {name=Mu4_4 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1370 0 1 {name=l157 lab=vdda}
-C {lab_pin.sym} 460 1400 0 0 {name=l158 lab=ib}
-C {lab_pin.sym} 500 1430 0 1 {name=l159 lab=src4}
-C {lab_pin.sym} 500 1400 0 1 {name=l160 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=Mu4_5 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l161 lab=vdda}
-C {lab_pin.sym} 580 1400 0 0 {name=l162 lab=ib}
-C {lab_pin.sym} 620 1430 0 1 {name=l163 lab=src4}
-C {lab_pin.sym} 620 1400 0 1 {name=l164 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1400 0 0 {name=Mu4_6 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1370 0 1 {name=l165 lab=vdda}
-C {lab_pin.sym} 700 1400 0 0 {name=l166 lab=ib}
-C {lab_pin.sym} 740 1430 0 1 {name=l167 lab=src4}
-C {lab_pin.sym} 740 1400 0 1 {name=l168 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1400 0 0 {name=Mu4_7 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1370 0 1 {name=l169 lab=vdda}
-C {lab_pin.sym} 820 1400 0 0 {name=l170 lab=ib}
-C {lab_pin.sym} 860 1430 0 1 {name=l171 lab=src4}
-C {lab_pin.sym} 860 1400 0 1 {name=l172 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1400 0 0 {name=Mu4_8 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1370 0 1 {name=l173 lab=vdda}
-C {lab_pin.sym} 940 1400 0 0 {name=l174 lab=ib}
-C {lab_pin.sym} 980 1430 0 1 {name=l175 lab=src4}
-C {lab_pin.sym} 980 1400 0 1 {name=l176 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1400 0 0 {name=Mu4_9 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1370 0 1 {name=l177 lab=vdda}
-C {lab_pin.sym} 1060 1400 0 0 {name=l178 lab=ib}
-C {lab_pin.sym} 1100 1430 0 1 {name=l179 lab=src4}
-C {lab_pin.sym} 1100 1400 0 1 {name=l180 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=Mu4_10 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l181 lab=vdda}
-C {lab_pin.sym} 1180 1400 0 0 {name=l182 lab=ib}
-C {lab_pin.sym} 1220 1430 0 1 {name=l183 lab=src4}
-C {lab_pin.sym} 1220 1400 0 1 {name=l184 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1400 0 0 {name=Mu4_11 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 1370 0 1 {name=l185 lab=vdda}
-C {lab_pin.sym} 1300 1400 0 0 {name=l186 lab=ib}
-C {lab_pin.sym} 1340 1430 0 1 {name=l187 lab=src4}
-C {lab_pin.sym} 1340 1400 0 1 {name=l188 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1400 0 0 {name=Mu4_12 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 1370 0 1 {name=l189 lab=vdda}
-C {lab_pin.sym} 1420 1400 0 0 {name=l190 lab=ib}
-C {lab_pin.sym} 1460 1430 0 1 {name=l191 lab=src4}
-C {lab_pin.sym} 1460 1400 0 1 {name=l192 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1400 0 0 {name=Mu4_13 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1370 0 1 {name=l193 lab=vdda}
-C {lab_pin.sym} 1540 1400 0 0 {name=l194 lab=ib}
-C {lab_pin.sym} 1580 1430 0 1 {name=l195 lab=src4}
-C {lab_pin.sym} 1580 1400 0 1 {name=l196 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1400 0 0 {name=Mu4_14 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1370 0 1 {name=l197 lab=vdda}
-C {lab_pin.sym} 1660 1400 0 0 {name=l198 lab=ib}
-C {lab_pin.sym} 1700 1430 0 1 {name=l199 lab=src4}
-C {lab_pin.sym} 1700 1400 0 1 {name=l200 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=Mu4_15 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 1 {name=l201 lab=vdda}
-C {lab_pin.sym} 1780 1400 0 0 {name=l202 lab=ib}
-C {lab_pin.sym} 1820 1430 0 1 {name=l203 lab=src4}
-C {lab_pin.sym} 1820 1400 0 1 {name=l204 lab=vdda}
+T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 1434 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1550 0 0 {name=Msp4 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1520 0 1 {name=l205 lab=src4}
 C {lab_pin.sym} -420 1550 0 0 {name=l206 lab=t4}
@@ -316,167 +186,12 @@ T {minimum inverter} -960 1534 0 0 0.2 0.2 {}
 C {capa.sym} -1200 1500 0 0 {name=Cw4 m=1 value=18f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -1200 1470 0 1 {name=l221 lab=src4}
 C {lab_pin.sym} -1200 1530 0 1 {name=l222 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Mu5_0 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Mu5_0 L=15 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l223 lab=vdda}
 C {lab_pin.sym} -20 1800 0 0 {name=l224 lab=ib}
 C {lab_pin.sym} 20 1830 0 1 {name=l225 lab=src5}
 C {lab_pin.sym} 20 1800 0 1 {name=l226 lab=vdda}
-T {66.7 nA unit, 1/15 for 1.5% current sigma, saturated down to 1.2 V} 40 1834 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1800 0 0 {name=Mu5_1 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 1770 0 1 {name=l227 lab=vdda}
-C {lab_pin.sym} 100 1800 0 0 {name=l228 lab=ib}
-C {lab_pin.sym} 140 1830 0 1 {name=l229 lab=src5}
-C {lab_pin.sym} 140 1800 0 1 {name=l230 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1800 0 0 {name=Mu5_2 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 1770 0 1 {name=l231 lab=vdda}
-C {lab_pin.sym} 220 1800 0 0 {name=l232 lab=ib}
-C {lab_pin.sym} 260 1830 0 1 {name=l233 lab=src5}
-C {lab_pin.sym} 260 1800 0 1 {name=l234 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1800 0 0 {name=Mu5_3 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1770 0 1 {name=l235 lab=vdda}
-C {lab_pin.sym} 340 1800 0 0 {name=l236 lab=ib}
-C {lab_pin.sym} 380 1830 0 1 {name=l237 lab=src5}
-C {lab_pin.sym} 380 1800 0 1 {name=l238 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1800 0 0 {name=Mu5_4 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1770 0 1 {name=l239 lab=vdda}
-C {lab_pin.sym} 460 1800 0 0 {name=l240 lab=ib}
-C {lab_pin.sym} 500 1830 0 1 {name=l241 lab=src5}
-C {lab_pin.sym} 500 1800 0 1 {name=l242 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=Mu5_5 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 1 {name=l243 lab=vdda}
-C {lab_pin.sym} 580 1800 0 0 {name=l244 lab=ib}
-C {lab_pin.sym} 620 1830 0 1 {name=l245 lab=src5}
-C {lab_pin.sym} 620 1800 0 1 {name=l246 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=Mu5_6 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1770 0 1 {name=l247 lab=vdda}
-C {lab_pin.sym} 700 1800 0 0 {name=l248 lab=ib}
-C {lab_pin.sym} 740 1830 0 1 {name=l249 lab=src5}
-C {lab_pin.sym} 740 1800 0 1 {name=l250 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=Mu5_7 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1770 0 1 {name=l251 lab=vdda}
-C {lab_pin.sym} 820 1800 0 0 {name=l252 lab=ib}
-C {lab_pin.sym} 860 1830 0 1 {name=l253 lab=src5}
-C {lab_pin.sym} 860 1800 0 1 {name=l254 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=Mu5_8 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1770 0 1 {name=l255 lab=vdda}
-C {lab_pin.sym} 940 1800 0 0 {name=l256 lab=ib}
-C {lab_pin.sym} 980 1830 0 1 {name=l257 lab=src5}
-C {lab_pin.sym} 980 1800 0 1 {name=l258 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1800 0 0 {name=Mu5_9 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1770 0 1 {name=l259 lab=vdda}
-C {lab_pin.sym} 1060 1800 0 0 {name=l260 lab=ib}
-C {lab_pin.sym} 1100 1830 0 1 {name=l261 lab=src5}
-C {lab_pin.sym} 1100 1800 0 1 {name=l262 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mu5_10 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l263 lab=vdda}
-C {lab_pin.sym} 1180 1800 0 0 {name=l264 lab=ib}
-C {lab_pin.sym} 1220 1830 0 1 {name=l265 lab=src5}
-C {lab_pin.sym} 1220 1800 0 1 {name=l266 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1800 0 0 {name=Mu5_11 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 1770 0 1 {name=l267 lab=vdda}
-C {lab_pin.sym} 1300 1800 0 0 {name=l268 lab=ib}
-C {lab_pin.sym} 1340 1830 0 1 {name=l269 lab=src5}
-C {lab_pin.sym} 1340 1800 0 1 {name=l270 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1800 0 0 {name=Mu5_12 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 1770 0 1 {name=l271 lab=vdda}
-C {lab_pin.sym} 1420 1800 0 0 {name=l272 lab=ib}
-C {lab_pin.sym} 1460 1830 0 1 {name=l273 lab=src5}
-C {lab_pin.sym} 1460 1800 0 1 {name=l274 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1800 0 0 {name=Mu5_13 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1770 0 1 {name=l275 lab=vdda}
-C {lab_pin.sym} 1540 1800 0 0 {name=l276 lab=ib}
-C {lab_pin.sym} 1580 1830 0 1 {name=l277 lab=src5}
-C {lab_pin.sym} 1580 1800 0 1 {name=l278 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1800 0 0 {name=Mu5_14 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1770 0 1 {name=l279 lab=vdda}
-C {lab_pin.sym} 1660 1800 0 0 {name=l280 lab=ib}
-C {lab_pin.sym} 1700 1830 0 1 {name=l281 lab=src5}
-C {lab_pin.sym} 1700 1800 0 1 {name=l282 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=Mu5_15 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 1 {name=l283 lab=vdda}
-C {lab_pin.sym} 1780 1800 0 0 {name=l284 lab=ib}
-C {lab_pin.sym} 1820 1830 0 1 {name=l285 lab=src5}
-C {lab_pin.sym} 1820 1800 0 1 {name=l286 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1800 0 0 {name=Mu5_16 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 1770 0 1 {name=l287 lab=vdda}
-C {lab_pin.sym} 1900 1800 0 0 {name=l288 lab=ib}
-C {lab_pin.sym} 1940 1830 0 1 {name=l289 lab=src5}
-C {lab_pin.sym} 1940 1800 0 1 {name=l290 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 1800 0 0 {name=Mu5_17 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 1770 0 1 {name=l291 lab=vdda}
-C {lab_pin.sym} 2020 1800 0 0 {name=l292 lab=ib}
-C {lab_pin.sym} 2060 1830 0 1 {name=l293 lab=src5}
-C {lab_pin.sym} 2060 1800 0 1 {name=l294 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1800 0 0 {name=Mu5_18 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 1770 0 1 {name=l295 lab=vdda}
-C {lab_pin.sym} 2140 1800 0 0 {name=l296 lab=ib}
-C {lab_pin.sym} 2180 1830 0 1 {name=l297 lab=src5}
-C {lab_pin.sym} 2180 1800 0 1 {name=l298 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 1800 0 0 {name=Mu5_19 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2300 1770 0 1 {name=l299 lab=vdda}
-C {lab_pin.sym} 2260 1800 0 0 {name=l300 lab=ib}
-C {lab_pin.sym} 2300 1830 0 1 {name=l301 lab=src5}
-C {lab_pin.sym} 2300 1800 0 1 {name=l302 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1800 0 0 {name=Mu5_20 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=l303 lab=vdda}
-C {lab_pin.sym} 2380 1800 0 0 {name=l304 lab=ib}
-C {lab_pin.sym} 2420 1830 0 1 {name=l305 lab=src5}
-C {lab_pin.sym} 2420 1800 0 1 {name=l306 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 1800 0 0 {name=Mu5_21 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 1770 0 1 {name=l307 lab=vdda}
-C {lab_pin.sym} 2500 1800 0 0 {name=l308 lab=ib}
-C {lab_pin.sym} 2540 1830 0 1 {name=l309 lab=src5}
-C {lab_pin.sym} 2540 1800 0 1 {name=l310 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 1800 0 0 {name=Mu5_22 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2660 1770 0 1 {name=l311 lab=vdda}
-C {lab_pin.sym} 2620 1800 0 0 {name=l312 lab=ib}
-C {lab_pin.sym} 2660 1830 0 1 {name=l313 lab=src5}
-C {lab_pin.sym} 2660 1800 0 1 {name=l314 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 1800 0 0 {name=Mu5_23 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 1770 0 1 {name=l315 lab=vdda}
-C {lab_pin.sym} 2740 1800 0 0 {name=l316 lab=ib}
-C {lab_pin.sym} 2780 1830 0 1 {name=l317 lab=src5}
-C {lab_pin.sym} 2780 1800 0 1 {name=l318 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 1800 0 0 {name=Mu5_24 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 1770 0 1 {name=l319 lab=vdda}
-C {lab_pin.sym} 2860 1800 0 0 {name=l320 lab=ib}
-C {lab_pin.sym} 2900 1830 0 1 {name=l321 lab=src5}
-C {lab_pin.sym} 2900 1800 0 1 {name=l322 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1800 0 0 {name=Mu5_25 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 1 {name=l323 lab=vdda}
-C {lab_pin.sym} 2980 1800 0 0 {name=l324 lab=ib}
-C {lab_pin.sym} 3020 1830 0 1 {name=l325 lab=src5}
-C {lab_pin.sym} 3020 1800 0 1 {name=l326 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 1800 0 0 {name=Mu5_26 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3140 1770 0 1 {name=l327 lab=vdda}
-C {lab_pin.sym} 3100 1800 0 0 {name=l328 lab=ib}
-C {lab_pin.sym} 3140 1830 0 1 {name=l329 lab=src5}
-C {lab_pin.sym} 3140 1800 0 1 {name=l330 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 1800 0 0 {name=Mu5_27 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3260 1770 0 1 {name=l331 lab=vdda}
-C {lab_pin.sym} 3220 1800 0 0 {name=l332 lab=ib}
-C {lab_pin.sym} 3260 1830 0 1 {name=l333 lab=src5}
-C {lab_pin.sym} 3260 1800 0 1 {name=l334 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 1800 0 0 {name=Mu5_28 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3380 1770 0 1 {name=l335 lab=vdda}
-C {lab_pin.sym} 3340 1800 0 0 {name=l336 lab=ib}
-C {lab_pin.sym} 3380 1830 0 1 {name=l337 lab=src5}
-C {lab_pin.sym} 3380 1800 0 1 {name=l338 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 1800 0 0 {name=Mu5_29 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3500 1770 0 1 {name=l339 lab=vdda}
-C {lab_pin.sym} 3460 1800 0 0 {name=l340 lab=ib}
-C {lab_pin.sym} 3500 1830 0 1 {name=l341 lab=src5}
-C {lab_pin.sym} 3500 1800 0 1 {name=l342 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1800 0 0 {name=Mu5_30 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1770 0 1 {name=l343 lab=vdda}
-C {lab_pin.sym} 3580 1800 0 0 {name=l344 lab=ib}
-C {lab_pin.sym} 3620 1830 0 1 {name=l345 lab=src5}
-C {lab_pin.sym} 3620 1800 0 1 {name=l346 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3720 1800 0 0 {name=Mu5_31 L=15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3740 1770 0 1 {name=l347 lab=vdda}
-C {lab_pin.sym} 3700 1800 0 0 {name=l348 lab=ib}
-C {lab_pin.sym} 3740 1830 0 1 {name=l349 lab=src5}
-C {lab_pin.sym} 3740 1800 0 1 {name=l350 lab=vdda}
+T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 1834 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1950 0 0 {name=Msp5 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1920 0 1 {name=l351 lab=src5}
 C {lab_pin.sym} -420 1950 0 0 {name=l352 lab=t5}
