@@ -45,3 +45,25 @@ At the default reltol of 1e-3 code 22 read 0.6 mV off (steps of 2.72 and 1.55 mV
 
 ### Channel run too slow for the sign-off run
 The first channel run at tt took 52 CPU minutes for 17 us, about 5.5 ms for each of some 340,000 time points. A 0.3 us probe with rusage showed the d_cosim link to Icarus at about 40% of the time and 20 kit buf_2 cells at about as many transistors as the analog cells. The trim pins now come from the same buffers that drive the DAC, every buffer is a buf_1, and the DAC sources are one instance a bit with m = 2^k. The kit scales the mismatch of an m instance by 1/sqrt(W L m), so a bit made this way has the same spread as 2^k separate units (dac_step_mismatch still reads 2.16 to 2.28 mV over three samples). The probe now takes 24 s, about 23 CPU minutes for a whole run. The time step is held near 50 ps by the local truncation error as well as by tmax (a run without tmax took 5,398 points for 0.3 us), so a longer tmax does not help.
+
+### Stability bench: vcm raised by the reference mixer
+The stability bench takes the gate level from an idle copy of the mixer, whose replica current also flowed into vcm and raised it by about 70 mV (vcm_out 0.478 V at tt). The idle copy now returns its replica current through a copy of vcm, and vcm_out reads 0.405 V at tt.
+
+### TIA: loop break kept in the cell
+R_F, C_F and the CMFB sense resistors join the output stage inside the TIA, so the loop cannot be broken outside a flat cell. The output-stage drains are brought out as drv_p and drv_n, which the channel joins to bb_p and bb_n, and the stability bench injects between them.
+
+### Noise bench: no noise data after a transient
+With `save` set for the transient, the following `noise` command saved nothing and the analysis aborted. The noise analysis now runs first, and the transient that gives the conversion gain follows.
+
+## Unmet figures
+
+### Noise figure (stretch row)
+The estimate from .noise with the switches frozen on reads 34.6 dB at tt against the stretch bound of 15 dB. The output noise at 1 MHz is 775 nV/sqrt(Hz) differential, while the 50 ohm source contributes about 14 nV/sqrt(Hz) per sideband at the output through a conversion gain of 30 dB. The OTA input noise is multiplied by a noise gain of about 1 + R_F/(R_on + Z_trap), near 30 with one switch on, and dominates. No attempt to lower it has been made yet. The row is a stretch row and gates nothing.
+
+## CPU time
+
+One channel run (17 us, the whole circuit with the SAR in d_cosim) took about 23.5 CPU minutes at ss_cold, and the same at ss_hot and ff_hot, after the netlist changes above. The comparator bench takes about 11 CPU seconds a sample.
+
+## Calibration margin
+
+Over the five fixed-seed mismatch samples at tt the calibrated offset reads 1.08 to 3.80 mV (signed -3.02 to +3.80 mV) against the 4 mV limit, and the calibration time 6.00 to 6.66 us. At every corner without mismatch the final code is 32 and the offset is +1.3 to +1.6 mV. The output drifts up by about 1.5 mV between the MSB decision (2.75 us) and the final window (12 us), so the residual is not centred as the half step intends. The drift is slow (several microseconds) and looks like the recharge of the mismatched DC blocks through the trap (DR2). It has not been traced further yet, and it takes most of the margin of the worst sample.
