@@ -26,7 +26,31 @@ The application circuit (baluns, DC blocks and IF-return trap) is in benches/app
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `signoff run signoff/antsubrx.toml` on commit af66f55 (.ci/run on a clean clone), every one on the schematic: no cell has a layout yet. Worst is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
+
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 27.99 dB (30.82 dB at tt) | ss_hot | met |
+| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | ss_cold | met |
+| same, 5 mismatch samples | at most 8 us | 6.66 us | tt sample 1 | met |
+| calibrated output offset | at most 4 mV | 1.58 mV | ss_cold | met |
+| same, 5 mismatch samples | at most 4 mV | 3.80 mV | tt sample 1 | met |
+| largest trim DAC step, output-referred | at most 4 mV | 2.25 mV | ss_cold | met |
+| same, 10 mismatch samples | at most 4 mV | 2.29 mV | tt sample 9 | met |
+| comparator offset sigma, 20 samples | at most 2 mV | 0.85 mV | tt | met |
+| pre-trim output offset sigma, 20 samples | reported | 1.10 mV | tt | reported |
+| phase margin, differential loop | at least 55 deg | 73.5 deg | ss_hot | met |
+| phase margin, common-mode loop | at least 55 deg | 67.7 deg | ss_hot | met |
+| enabled analog supply current | at most 0.6 mA | 0.447 mA | tt | met |
+| analog power-down current | at most 1.5 uA | 0.0053 uA | ff_hot | met |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 35.3 dB | ff_hot | missed |
+| unknown SAR outputs after reset | 0 | 0 | Icarus | met |
+| IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | all | met |
+| DAC settling error 250 ns after a 16-code step | at most 0.5 mV | 0.35 mV | ss_cold | met |
+| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | met |
+| TIA input impedance at 1 MHz | at most 200 ohm | 127 ohm | ss_cold | met |
+
+The trim model rows, the model's agreement and linearity, the SAR bench around the model and the OpenROAD flow of the SAR are not built yet, and are listed in signoff/pending.
 
 ## Use
 

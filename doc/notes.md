@@ -58,12 +58,16 @@ With `save` set for the transient, the following `noise` command saved nothing a
 ## Unmet figures
 
 ### Noise figure (stretch row)
-The estimate from .noise with the switches frozen on reads 34.6 dB at tt against the stretch bound of 15 dB. The output noise at 1 MHz is 775 nV/sqrt(Hz) differential, while the 50 ohm source contributes about 14 nV/sqrt(Hz) per sideband at the output through a conversion gain of 30 dB. The OTA input noise is multiplied by a noise gain of about 1 + R_F/(R_on + Z_trap), near 30 with one switch on, and dominates. No attempt to lower it has been made yet. The row is a stretch row and gates nothing.
+The estimate from .noise with the switches frozen on reads 34.0 to 35.3 dB over the corners against the stretch bound of 15 dB. The output noise at 1 MHz is 775 nV/sqrt(Hz) differential, while the 50 ohm source contributes about 14 nV/sqrt(Hz) per sideband at the output through a conversion gain of 30 dB. The OTA input noise is multiplied by a noise gain of about 1 + R_F/(R_on + Z_trap), near 30 with one switch on, and dominates. No attempt to lower it has been made yet. The row is a stretch row and gates nothing.
+
+## Open items
+
+The rfport bench reaches its operating point only through ngspice's transient fallback (noted by the sign-off run). Its rf_side_ohm comes from the linear application network and does not depend on that point, but if_node_ohm does.
 
 ## CPU time
 
-One channel run (17 us, the whole circuit with the SAR in d_cosim) took about 23.5 CPU minutes at ss_cold, and the same at ss_hot and ff_hot, after the netlist changes above. The comparator bench takes about 11 CPU seconds a sample.
+One channel run (17 us, the whole circuit with the SAR in d_cosim) took about 23.5 CPU minutes at ss_cold, and the same at ss_hot and ff_hot, after the netlist changes above. The comparator bench takes about 11 CPU seconds a sample. A whole sign-off run took 46 minutes on 8 cores (2,736 s for the spec check), well over the 30-minute aim, because the nine channel runs (four corners and five samples) take two rounds of the cores.
 
 ## Calibration margin
 
-Over the five fixed-seed mismatch samples at tt the calibrated offset reads 1.08 to 3.80 mV (signed -3.02 to +3.80 mV) against the 4 mV limit, and the calibration time 6.00 to 6.66 us. At every corner without mismatch the final code is 32 and the offset is +1.3 to +1.6 mV. The output drifts up by about 1.5 mV between the MSB decision (2.75 us) and the final window (12 us), so the residual is not centred as the half step intends. The drift is slow (several microseconds) and looks like the recharge of the mismatched DC blocks through the trap (DR2). It has not been traced further yet, and it takes most of the margin of the worst sample.
+Over the five fixed-seed mismatch samples at tt the calibrated offset reads 1.08 to 3.80 mV (signed -3.02 to +3.80 mV) against the 4 mV limit, and the calibration time 6.00 to 6.66 us. At every corner without mismatch the final code is 32 and the offset is +1.3 to +1.6 mV. The pretrim bench, which starts from the settled operating point, reads +0.62 mV at code 32 with the half step on, so a settled search would end on code 31 with -0.4 mV. In the channel the output at the MSB decision (2.75 us after en) still sits 1.7 mV below its settled value, because the wake from power-down (DC blocks at 0 V, mismatched by 5%, recharging through the trap) has not settled within the three-cycle wait. The early decisions are biased by that amount, which takes most of the margin of the worst sample. A longer wait or a faster recharge of the RF side is the fix to try (DR2).
