@@ -1,5 +1,3 @@
-* antsubrx application circuit: baluns, DC blocks, IF-return trap and reference current
-
 * lattice balun, 50 ohm to 2 kohm differential at 403.5 MHz, inductor Q of 15
 .subckt rf_balun in out_p out_n
 l1 in l1r 124.7n

@@ -1,5 +1,3 @@
-* antsubrx channel
-
 .subckt antsubrx rf_p rf_n lo_p lo_n iref clk_cal en bb_p bb_n cal_done
 + trim5 trim4 trim3 trim2 trim1 trim0 vdda vssa vddd vssd
 
