@@ -1,6 +1,7 @@
 antsubrx channel from power-down: calibration, supply current and conversion gain
 .include $ROOT/benches/application.inc
 .include $ROOT/spice/sar_ctrl.spice
+.include $ROOT/spice/antsubrx_analog.spice
 .include $ROOT/spice/antsubrx.spice
 
 * supplies

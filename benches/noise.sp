@@ -3,6 +3,7 @@ antsubrx noise figure estimate from .noise with the switches frozen
 * figure is an estimate: circuit noise at the IF with the switches frozen on, against the
 * 50 ohm source noise of both sidebands carried by the conversion gain of copy a
 .include $ROOT/benches/application.inc
+.include $ROOT/spice/antsubrx_analog.spice
 
 vdda vdda 0 {vdd}
 vref vref_supply 0 {vdd}
@@ -25,12 +26,7 @@ rrfa rfa_src rfa_in 50
 xrfbala rfa_in bala_p bala_n rf_balun
 xrfneta bala_p bala_n rfa_p rfa_n rf_network
 xiref_a vdda vref_supply iref_a iref_source
-xbias_a iref_a en enb vcm_a ib_mix_a ib_tia_a ib_dac_a ib_cmp_a vdda 0 bias
-xlo_a lo_p lo_n g_p g_n vg_a enb 0 lo_input
-xmix_a rfa_p rfa_n ifa_p ifa_n g_p g_n vg_a vcm_a ib_mix_a vdda 0 mixer
-xtia_a ifa_p ifa_n bba_p bba_n bba_p bba_n vcm_a ib_tia_a en enb vdda 0 tia
-xdac_a t0 t1 t2 t3 t4 t5 half ifa_p ifa_n ib_dac_a en enb vdda 0 trim_dac
-xcmp_a bba_p bba_n 0 0 cmpa_out ib_cmp_a vdda 0 comparator
+xana rfa_p rfa_n lo_p lo_n iref_a en enb t0 t1 t2 t3 t4 t5 half 0 0 cmpa_out bba_p bba_n vdda 0 antsubrx_analog
 cbap bba_p 0 2p
 cban bba_n 0 2p
 

@@ -1,6 +1,7 @@
 antsubrx power-down current with the LO and the calibration clock stopped
 .include $ROOT/benches/application.inc
 .include $ROOT/spice/sar_ctrl.spice
+.include $ROOT/spice/antsubrx_analog.spice
 .include $ROOT/spice/antsubrx.spice
 
 vdda vdda 0 {vdd}

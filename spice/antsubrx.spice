@@ -23,10 +23,6 @@ xbuf_pre s_pre vssd vssd vddd vddd pre_en sky130_fd_sc_hd__buf_1
 xbuf_done s_done vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_1
 
 * analog channel
-xbias iref en_d enb_d vcm ib_mix ib_tia ib_dac ib_cmp vdda vssa bias
-xlo lo_p lo_n g_p g_n vg enb_d vssa lo_input
-xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda vssa mixer
-xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en_d enb_d vdda vssa tia
-xdac trim0 trim1 trim2 trim3 trim4 trim5 half if_p if_n ib_dac en_d enb_d vdda vssa trim_dac
-xcmp bb_p bb_n comp_clk pre_en comp ib_cmp vdda vssa comparator
+xana rf_p rf_n lo_p lo_n iref en_d enb_d trim0 trim1 trim2 trim3 trim4 trim5 half
++ comp_clk pre_en comp bb_p bb_n vdda vssa antsubrx_analog
 .ends

@@ -20,7 +20,7 @@ antsubrx is a self-calibrating sub-harmonic receive channel for the 401 to 406 M
 | trim_dac | xschem/trim_dac.sch | 6-bit binary-weighted pfet sources, half-step element, common-mode sink |
 | comparator | xschem/comparator.sch | resistively loaded preamp, StrongARM latch, SR latch |
 | sar_ctrl | rtl/sar_ctrl.sv | calibration sequencer and SAR |
-| antsubrx | spice/antsubrx.spice | channel top, with kit buffers between the logic and the analog cells |
+| antsubrx | spice/antsubrx.spice, spice/antsubrx_analog.spice | channel top, with kit buffers between the logic and the analog cells, and its analog part, which the benches share |
 
 The application circuit (baluns, DC blocks and IF-return trap) is in benches/application.inc and is required for the figures below.
 
