@@ -26,7 +26,7 @@ The application circuit (baluns, DC blocks and IF-return trap) is in benches/app
 
 ## Results
 
-Figures are from `signoff run signoff/antsubrx.toml` on commit af66f55 (.ci/run on a clean clone), every one on the schematic: no cell has a layout yet. Worst is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
+Figures are from `signoff run signoff/antsubrx.toml` on commit 2f0f311 (.ci/run on a clean clone with an empty HOME), every one on the schematic: no cell has a layout yet. Worst is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -66,7 +66,7 @@ The rfport bench reaches its operating point only through ngspice's transient fa
 
 ## CPU time
 
-One channel run (17 us, the whole circuit with the SAR in d_cosim) took about 23.5 CPU minutes at ss_cold, and the same at ss_hot and ff_hot, after the netlist changes above. The comparator bench takes about 11 CPU seconds a sample. A whole sign-off run took 46 minutes on 8 cores (2,736 s for the spec check), well over the 30-minute aim, because the nine channel runs (four corners and five samples) take two rounds of the cores.
+One channel run (17 us, the whole circuit with the SAR in d_cosim) took about 23.5 CPU minutes at ss_cold, and the same at ss_hot and ff_hot, after the netlist changes above. The comparator bench takes about 11 CPU seconds a sample. A whole sign-off run took 42 to 46 minutes on 8 cores (2,496 to 2,736 s for the spec check), well over the 30-minute aim, because the nine channel runs (four corners and five samples) take two rounds of the cores.
 
 ## Calibration margin
 
