@@ -1,9 +1,10 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := bias mixer lo_input tia trim_dac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test clean
-all: netlists logic
+.PHONY: all netlists logic layouts test clean
+all: netlists logic layouts
 
 netlists: $(NETLISTS)
 
@@ -13,6 +14,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -r $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# drawn cells, each written by its Magic script as CELL.gds in build/layout
+DRAWN :=
+layouts: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout $@ (see build/layout/$*.log)"; exit 1; }
 
 test: logic sar-test
 	python3 -m pytest -q tests
