@@ -3,8 +3,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := bias mixer lo_input tia trim_dac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layouts test clean
-all: netlists logic layouts
+.PHONY: all setup netlists logic layouts channel test clean
+all: setup netlists logic layouts
+
+# python packages of the measurement scripts and tests
+setup:
+	@python3 -c 'import numpy, pytest' 2> /dev/null || \
+	  python3 -m pip install -q --disable-pip-version-check numpy pytest || \
+	  python3 -m pip install -q --disable-pip-version-check --break-system-packages numpy pytest
+
+channel: all
+	signoff sim signoff/antsubrx.toml channel --corner tt --samples 0
 
 netlists: $(NETLISTS)
 
@@ -24,7 +33,7 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout $@ (see build/layout/$*.log)"; exit 1; }
 
-test: logic sar-test
+test: setup logic sar-test
 	python3 -m pytest -q tests
 
 clean:

@@ -1,20 +1,31 @@
-antsubrx trim DAC settling after a 16-code step, LO running and RF terminated
+antsubrx trim DAC settling seen by the comparator at its strobe, LO running and RF terminated
 .include $ROOT/benches/application.inc
 .include $ROOT/spice/antsubrx_analog.spice
 
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_supply 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
+vpre pre_en 0 {vddd}
 
-* code 32 to 48 at 1 us, as a SAR trial step of the second bit
-vt5 t5 0 {vdd}
-vt4 t4 0 pwl(0 0 1u 0 1.0001u {vdd})
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vhalf half 0 {vdd}
+* calibration clock at 45% duty, rising every 0.5 us; the latch fires on its falling edge
+vclk clk_src 0 pulse(0 {vddd} 0.5u 0.2n 0.2n 224.8n 500n)
+rclk clk_src clk 100
+xclkinv clk 0 0 vddd vddd comp_clk sky130_fd_sc_hd__inv_1
+
+* code 16 to 32 on the rising edge at 0.5 us, as a trial step of the second bit from below,
+* ending near the trip point; half released at 2 us for the preamp gain
+vc4 c4 0 pwl(0 {vddd} 0.5u {vddd} 0.5002u 0)
+vc5 c5 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+vch ch 0 pwl(0 {vddd} 2u {vddd} 2.0002u 0)
+xb4 c4 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
+xb5 c5 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
+xbh ch 0 0 vddd vddd half sky130_fd_sc_hd__buf_1
+xb0 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
+xb1 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
+xb2 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
+xb3 0 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
 
 vlo lo_src 0 sin(0 0.632 200meg)
 rlo lo_src lo_in 50
@@ -25,20 +36,38 @@ xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
 
-xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 0 cmp_out bb_p bb_n vdda 0 antsubrx_analog
+xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half comp_clk pre_en cmp_out bb_p bb_n vdda 0 antsubrx_analog
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 
 .control
-save v(bb_p) v(bb_n)
-tran 50p 3u 0 50p
+save v(bb_p) v(bb_n) v(xana.xcmp.ya) v(xana.xcmp.yb)
+tran 50p 2.73u 0 50p
+let pre = v(xana.xcmp.ya) - v(xana.xcmp.yb)
 let diff = v(bb_p) - v(bb_n)
-meas tran before avg diff from=0.9u to=1u
-meas tran strobe avg diff from=1.245u to=1.25u
-meas tran final avg diff from=2.5u to=3u
-let step_mv = (final - before)*1e3
-let error_mv = abs(strobe - final)*1e3
+
+* each level is the mean of the last LO period before a strobe, at 0.725, 1.725 and 2.725 us
+meas tran y_strobe avg pre from=0.720u to=0.725u
+meas tran y_settled avg pre from=1.720u to=1.725u
+meas tran y_half avg pre from=2.720u to=2.725u
+meas tran bb_before avg diff from=0.495u to=0.5u
+meas tran bb_settled avg diff from=1.720u to=1.725u
+meas tran bb_half avg diff from=2.720u to=2.725u
+
+let step_mv = (bb_settled - bb_before) * 1e3
+let preamp_gain = (y_half - y_settled) / (bb_half - bb_settled)
+if abs(step_mv) lt 16
+  echo "error: the 16-code step moved the output by only $&step_mv mV"
+  quit 1
+end
+if preamp_gain lt 5
+  echo "error: preamp gain near the trip point is $&preamp_gain"
+  quit 1
+end
+
+let error_mv = abs(y_strobe - y_settled) / preamp_gain * 1e3
 echo "step_mv = $&step_mv"
+echo "preamp_gain = $&preamp_gain"
 echo "error_mv = $&error_mv"
 .endc
 .end

@@ -17,11 +17,11 @@ vt1 t1 0 0
 vt0 t0 0 0
 vhalf half 0 0
 
-* copy a: LO running, 402 MHz at -70 dBm into a 2 MHz IF
+* copy a: LO running, 401 MHz at -70 dBm into the 1 MHz IF at which the noise is taken
 vlo lo_src 0 sin(0 0.632 200meg)
 rlo lo_src lo_in 50
 xlobal lo_in lo_p lo_n lo_balun
-vrfa rfa_src 0 sin(0 200u 402meg)
+vrfa rfa_src 0 sin(0 200u 401meg)
 rrfa rfa_src rfa_in 50
 xrfbala rfa_in bala_p bala_n rf_balun
 xrfneta bala_p bala_n rfa_p rfa_n rf_network
@@ -58,11 +58,11 @@ echo "output_nv = $&output_nv"
 save v(bba_p) v(bba_n)
 tran 50p 2u 0 50p
 let diff = v(bba_p) - v(bba_n)
-let cosine = diff * cos(2*pi*2e6*time)
-let sine = diff * sin(2*pi*2e6*time)
-meas tran cos_part integ cosine from=0.5u to=2u
-meas tran sin_part integ sine from=0.5u to=2u
-let amplitude = 2 * sqrt(cos_part^2 + sin_part^2) / 1.5e-6
+let cosine = diff * cos(2*pi*1e6*time)
+let sine = diff * sin(2*pi*1e6*time)
+meas tran cos_part integ cosine from=1u to=2u
+meas tran sin_part integ sine from=1u to=2u
+let amplitude = 2 * sqrt(cos_part^2 + sin_part^2) / 1e-6
 let gain_db = 20*log10(amplitude/100e-6)
 echo "gain_estimate_db = $&gain_db"
 

@@ -1,0 +1,144 @@
+"""Checks of the measurement in benches/dac_settle.sp on stand-in cells with known settling."""
+import math
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+PARAMS = '.param vdd=1.8 vddd=1.8'
+
+APPLICATION = '''
+.subckt rf_balun in out_p out_n
+r1 in out_p 1k
+r2 out_n 0 1k
+.ends
+.subckt lo_balun in out_p out_n
+r1 in out_p 1k
+r2 out_n 0 1k
+.ends
+.subckt rf_network bal_p bal_n rf_p rf_n
+r1 bal_p rf_p 1k
+r2 bal_n rf_n 1k
+.ends
+.subckt iref_source vdda vref_supply out
+r1 vdda out 100k
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+e1 X VGND A VGND 1
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+b1 Y VGND v = v(VPWR) * (1 - u(v(A) - 0.9))
+.ends
+'''
+
+
+def ports():
+    with open(os.path.join(ROOT, 'spice', 'antsubrx_analog.spice')) as handle:
+        for line in handle:
+            if line.lower().startswith('.subckt antsubrx_analog'):
+                text = line.split()[2:]
+                for more in handle:
+                    if not more.startswith('+'):
+                        break
+                    text += more[1:].split()
+                return ' '.join(text)
+    raise AssertionError('no antsubrx_analog in spice/antsubrx_analog.spice')
+
+
+def analog(tau_out, tau_preamp, gain=30.0, offset=0.3e-3, comparator=True):
+    """Output steps by 2 mV a code (half a step down while half is high), through one pole;
+    the preamp multiplies it by gain through a second pole."""
+    code = ' + '.join('%d * u(v(t%d) - 0.9)' % (1 << k, k) for k in range(6))
+    preamp = '''
+xcmp bb_p bb_n cmp
+.subckt cmp inp inn
+bya yin 0 v = %g * (v(inp) - v(inn)) / 2
+rya yin ya %g
+cya ya 0 1p
+eyb yb 0 ya 0 -1
+.ends
+''' % (gain, tau_preamp / 1e-12) if comparator else ''
+    return '''
+.subckt antsubrx_analog %s
+btarget target 0 v = 2e-3 * (%s - 32) - 1e-3 * u(v(half) - 0.9) + %g
+rout target settled %g
+cout settled 0 1p
+bbp bb_p 0 v = 0.4 + v(settled) / 2
+bbn bb_n 0 v = 0.4 - v(settled) / 2
+%s
+.ends
+''' % (ports(), code, offset, tau_out / 1e-12, preamp)
+
+
+def run(cells):
+    with open(os.path.join(ROOT, 'benches', 'dac_settle.sp')) as handle:
+        lines = [line for line in handle.read().splitlines() if not line.lower().startswith('.include')]
+    deck = [lines[0], PARAMS, APPLICATION] + cells + lines[1:]
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, 'test.sp')
+        with open(path, 'w') as handle:
+            handle.write('\n'.join(deck) + '\n')
+        done = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=folder, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figure(output, name):
+    found = re.findall(r'^%s = (\S+)' % name, output, re.M)
+    if not found:
+        raise AssertionError('no %s in the output' % name)
+    return float(found[-1])
+
+
+def residual_mv(step_mv, tau_out, tau_preamp, start, stop, points=501):
+    """Mean residual of two cascaded poles over a window after a step, in output mV."""
+    total = 0.0
+    for k in range(points):
+        t = start + (stop - start) * k / (points - 1)
+        if abs(tau_out - tau_preamp) < 1e-15:
+            share = (1 + t / tau_out) * math.exp(-t / tau_out)
+        else:
+            share = (tau_out * math.exp(-t / tau_out) - tau_preamp * math.exp(-t / tau_preamp)) / (tau_out - tau_preamp)
+        total += share
+    return step_mv * total / points
+
+
+class DacSettleBenchTest(unittest.TestCase):
+
+    def test_known_residual(self):
+        code, output = run([analog(50e-9, 20e-9)])
+        self.assertEqual(code, 0, output)
+        expected = residual_mv(32.0, 50e-9, 20e-9, 219.8e-9, 224.8e-9)
+        self.assertAlmostEqual(expected, 0.625, delta=0.01)
+        self.assertAlmostEqual(figure(output, 'error_mv'), expected, delta=0.04)
+        self.assertAlmostEqual(figure(output, 'step_mv'), 32.0, delta=0.05)
+        self.assertAlmostEqual(figure(output, 'preamp_gain'), 30.0, delta=0.3)
+
+    def test_slow_preamp_counts(self):
+        # the same output pole with a preamp twice as slow leaves a larger error at the strobe
+        code, output = run([analog(50e-9, 40e-9)])
+        self.assertEqual(code, 0, output)
+        expected = residual_mv(32.0, 50e-9, 40e-9, 219.8e-9, 224.8e-9)
+        self.assertAlmostEqual(figure(output, 'error_mv'), expected, delta=0.06)
+        self.assertGreater(figure(output, 'error_mv'), 2 * 0.625)
+
+    def test_fast_cells_settle(self):
+        code, output = run([analog(2e-9, 2e-9)])
+        self.assertEqual(code, 0, output)
+        self.assertLess(figure(output, 'error_mv'), 0.01)
+
+    def test_dead_dac_fails(self):
+        cell = analog(50e-9, 20e-9).replace('2e-3 * (', '0 * (')
+        code, output = run([cell])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn('error_mv =', output)
+
+    def test_missing_comparator_fails(self):
+        code, output = run([analog(50e-9, 20e-9, comparator=False)])
+        self.assertIsNone(re.search(r'^error_mv = [-+0-9.]', output, re.M))
+
+
+if __name__ == '__main__':
+    unittest.main()
