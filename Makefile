@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := bias mixer lo_input tia trim_dac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic layouts channel test clean
+.PHONY: all setup netlists logic layouts channel crossed test clean
 all: setup netlists logic layouts
 
 # python packages of the measurement scripts and tests
@@ -32,6 +32,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout $@ (see build/layout/$*.log)"; exit 1; }
+
+# crossings of the locked corners, outside CI; the table lands in build/crossed/spec
+CROSSED_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_cold_rc_low,ff_hot_rc_high,logic_low_cold,logic_low_hot,logic_high_cold,logic_high_hot
+CROSSED_BENCHES := headroom stability tia_zin rfport dac comparator dac_settle gain powerdown
+crossed: all
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(or $(JOBS),4) --out build/crossed
 
 test: setup logic sar-test
 	python3 -m pytest -q tests

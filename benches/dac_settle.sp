@@ -51,6 +51,7 @@ meas tran y_strobe avg pre from=0.720u to=0.725u
 meas tran y_settled avg pre from=1.720u to=1.725u
 meas tran y_half avg pre from=2.720u to=2.725u
 meas tran bb_before avg diff from=0.495u to=0.5u
+meas tran bb_strobe avg diff from=0.720u to=0.725u
 meas tran bb_settled avg diff from=1.720u to=1.725u
 meas tran bb_half avg diff from=2.720u to=2.725u
 
@@ -69,5 +70,9 @@ let error_mv = abs(y_strobe - y_settled) / preamp_gain * 1e3
 echo "step_mv = $&step_mv"
 echo "preamp_gain = $&preamp_gain"
 echo "error_mv = $&error_mv"
+
+* the share of the output itself, before the preamp
+let bb_error_mv = abs(bb_strobe - bb_settled) * 1e3
+echo "bb_error_mv = $&bb_error_mv"
 .endc
 .end

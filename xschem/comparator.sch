@@ -41,7 +41,7 @@ C {lab_pin.sym} 580 -450 0 0 {name=l18 lab=pre_en}
 C {lab_pin.sym} 620 -420 0 1 {name=l19 lab=vssa}
 C {lab_pin.sym} 620 -450 0 1 {name=l20 lab=vssa}
 T {minimum inverter} 640 -416 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -700 0 0 {name=Rt1 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -700 0 0 {name=Rt1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -730 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} 900 -670 0 1 {name=l22 lab=st1}
 C {lab_pin.sym} 880 -700 0 0 {name=l23 lab=vssa}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 900 -600 0 1 {name=l24 lab=st1}
 C {lab_pin.sym} 860 -570 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 900 -540 0 1 {name=l26 lab=td1}
 C {lab_pin.sym} 900 -570 0 1 {name=l27 lab=vdda}
-T {about 12 uA} 920 -536 0 0 0.2 0.2 {}
+T {about 22 uA} 920 -536 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -400 0 0 {name=Mts1 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 1 {name=l28 lab=td1}
 C {lab_pin.sym} 860 -400 0 0 {name=l29 lab=pre_enb}
@@ -83,12 +83,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l47 lab=tail1}
 C {lab_pin.sym} 280 0 0 0 {name=l48 lab=inn}
 C {lab_pin.sym} 320 30 0 1 {name=l49 lab=xb}
 C {lab_pin.sym} 320 0 0 1 {name=l50 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=Rl1a W=1 L=240 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=Rl1a W=1 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l51 lab=xa}
 C {lab_pin.sym} 0 230 0 1 {name=l52 lab=vssa}
 C {lab_pin.sym} -20 200 0 0 {name=l53 lab=vssa}
-T {0.45 V drop leaves the pair saturated} 20 234 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=Rl1b W=1 L=240 model=res_high_po spiceprefix=X mult=1}
+T {0.43 V drop, load halved so the preamp settles before the strobe} 20 234 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=Rl1b W=1 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 1 {name=l54 lab=xb}
 C {lab_pin.sym} 300 230 0 1 {name=l55 lab=vssa}
 C {lab_pin.sym} 280 200 0 0 {name=l56 lab=vssa}
