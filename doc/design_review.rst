@@ -67,3 +67,48 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - final_offset_mv is the magnitude of the mean differential output. The signed value is printed as final_signed_mv.
      - tests/test_channel_post.py, with known offsets of -3, +3 and -12 mV.
+   * - R2
+     - The sign-off run of the first cut took 42 to 46 minutes on 8 cores and about 260 CPU minutes, because each of the nine channel runs cost about 23.5 CPU minutes. A 2-core machine would pass CI's 120-minute limit.
+     - serious
+     - The wake settles at its cause (R3), so the final-offset window and the tones move earlier and the channel run ends sooner. Short benches lost time that bought no accuracy. Every change of window or step was compared at tt with the run before it.
+     - doc/notes.md, CPU time of the final .ci/run and of each bench.
+   * - R3
+     - Mismatch samples drifted by up to 11 mV between the MSB decision and the settled output, with a time constant of about 2 us, and calibrated offsets reached 3.8 mV. Only the kindest enable phase and one sign of the DC-block mismatch were run.
+     - serious
+     - vg charged 2.9 pF from 1.5 uA and vcm completed only when the replica conducted, so the RF pins recharged late and the trap kept the mismatch charge. The replica feed is four times stronger at the same density, the vcm source is reduced to match, and a precharge pair ties each RF pin to its IF node from enable to the first decision.
+     - channel bench with en just before a clock edge at every corner and over the mismatch samples, post_cal_drift row; a run with the DC blocks swapped (doc/notes.md).
+   * - R4
+     - The DAC settling was measured at bb with the preamp off, so the preamp's pole and a 45% clock duty were left out.
+     - serious
+     - The error is taken at the preamp output at the strobe, referred to the input by the preamp gain, after a 16-code step that ends near the trip point, with the code through kit buffers and a 45% clock. The first preamp load is halved and its current doubled.
+     - dac_settle bench (dac_settling row) at every corner, tests/test_dac_settle_bench.py.
+   * - R5
+     - The conversion gain fell from 30.8 dB at 401 MHz to 26.1 dB at 406 MHz at tt, because the TIA input impedance rises with frequency and the R_F C_F pole sat near 10 MHz.
+     - serious
+     - The TIA's IF response is widened before the layout.
+     - second tone at 406 MHz in the channel and gain benches, conversion_gain_406 row at every corner.
+   * - R6
+     - The preamp gain was claimed at every corner but judged at tt only.
+     - minor
+     - Project row on the preamp gain, at least 20.
+     - comparator bench at every corner (preamp_gain row).
+   * - R7
+     - Every xschem cell was a sheet of devices tied by labels, with no wires.
+     - serious for review
+     - The mixer and the TIA are redrawn with wires and compared with their old netlists by netgen. The other four cells follow.
+     - netgen comparisons in doc/notes.md.
+   * - R8
+     - vddd and vdda may differ, and logic levels drive cells on vdda.
+     - minor
+     - Crossed-corner runs with the supplies apart.
+     - make crossed, table in doc/notes.md.
+   * - R9
+     - The output common mode ranged from 0.345 to 0.468 V over corners and mismatch.
+     - moderate
+     - The cause is found and fixed in the TIA, and a project row bounds the spread.
+     - pretrim bench at every corner and over its mismatch samples (output_common_mode row).
+   * - R10
+     - The README's two commands failed where Python had no NumPy or pytest.
+     - moderate
+     - make channel and make test each run the set-up target, which installs the Python packages.
+     - both commands in a bare virtual environment.

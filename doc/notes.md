@@ -55,6 +55,9 @@ R_F, C_F and the CMFB sense resistors join the output stage inside the TIA, so t
 ### Noise bench: no noise data after a transient
 With `save` set for the transient, the following `noise` command saved nothing and the analysis aborted. The noise analysis now runs first, and the transient that gives the conversion gain follows.
 
+### DAC settling measured where the decision is taken
+The dac_settle bench measured bb 250 ns after the step, with the preamp off. Measured at the preamp output when the latch fires, half a 45% clock after a 16-code step that ends near the trip point, and referred to the input by the preamp gain, the error read 0.49 mV at tt and 1.03 mV at ss_cold against 0.5 mV, of which 0.48 mV at ss_cold was the TIA output itself (bb_error_mv) and the rest the preamp's first pole. The first preamp stage now has half the load resistance (L=120) and about twice the tail current (Rt1 L=4, 22 uA), which keeps its gain and its 0.43 V drop. The preamp's share at ss_cold fell from 0.54 to 0.20 mV; the preamp gain reads 29 to 46 over the four corners and the offset sigma 0.89 mV over 20 samples (0.85 before). The comparator draws the extra current only during calibration.
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
