@@ -1,6 +1,11 @@
 antsubrx conversion gain at both ends of the band, from the operating point at the final code
 .include $ROOT/benches/application.inc
-.include $ROOT/spice/antsubrx_analog.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/lo_input.spice
+.include $ROOT/build/xschem/mixer.spice
+.include $ROOT/build/xschem/tia.spice
+.include $ROOT/build/xschem/trim_dac.spice
+.include $ROOT/build/xschem/comparator.spice
 
 vdda vdda 0 {vdd}
 vref vref_supply 0 {vdd}
@@ -28,7 +33,13 @@ xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
 
-xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 0 cmp_out bb_p bb_n vdda 0 antsubrx_analog
+* channel signal path with the precharge released
+xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
+xlo lo_p lo_n g_p g_n vg enb 0 lo_input
+xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix 0 vdda 0 mixer
+xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
+xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
+xcmp bb_p bb_n 0 0 cmp_out ib_cmp vdda 0 comparator
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 

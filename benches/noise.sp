@@ -37,7 +37,7 @@ xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
 xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
-xmix rf_p rf_n if_p if_n gf_p gf_n vg vcm ib_mix vdda 0 mixer
+xmix rf_p rf_n if_p if_n gf_p gf_n vg vcm ib_mix 0 vdda 0 mixer
 egp gf_p vg_high vg 0 1
 egn gf_n vg_low vg 0 1
 vgp vg_high 0 0.45

@@ -21,7 +21,7 @@ ipins pin_n pin_p dc 0 ac 1
 rrf2 rf_in2 0 50
 xrfbal2 rf_in2 bal_p2 bal_n2 rf_balun
 xrfnet2 bal_p2 bal_n2 rf_p rf_n rf_network
-xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda 0 mixer
+xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix 0 vdda 0 mixer
 egp g_p vg_hold vg 0 1
 egn g_n vg_low vg 0 1
 vgp vg_hold 0 0.45
