@@ -16,8 +16,12 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # drawn cells, each written by its Magic script as CELL.gds in build/layout
-DRAWN :=
+DRAWN := mixer
 layouts: $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout-images
+layout-images: layouts
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(DRAWN)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
