@@ -13,6 +13,7 @@ device mixer_feed sky130_fd_pr__pfet_01v8 {w 3 l 1 nf 2 viagt 100}
 device mixer_gate_resistor sky130_fd_pr__res_high_po_0p35 {l 18 viagl 100}
 device mixer_decoupling sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
 
+# the generators draw broken devices under micron units, so the units change only now
 load mixer -silent
 units microns
 
@@ -147,7 +148,7 @@ proc side {sign names} {
     vwire metal1 $resistor [expr {$resistor_y - 10.0}] $vg_y 0.25
     via via1 $resistor $vg_y 0.32
 
-    # substrate ties: rings joined in local interconnect, outer rings to the vssa rail
+    # rings joined in local interconnect, tied to the vssa rail
     foreach {from to} {2.65 4.035 6.135 7.35} {
         hwire locali 0 [expr {$from * $sign}] [expr {$to * $sign}] 0.34
     }
@@ -163,7 +164,7 @@ hwire locali 0 -0.55 0.55 0.34
 hwire metal3 $pch_y -7.485 7.485 0.4
 pin pch metal3 0 $pch_y
 
-# crossover: g_p steps down in metal3, g_n steps up through metal2
+# crossover, g_p steps down in metal3 and g_n climbs in metal2
 hwire metal3 $upper_y -0.9 0.2 0.4
 vwire metal3 0 $upper_y $lower_y 0.4
 hwire metal3 $lower_y -0.2 0.9 0.4
@@ -217,6 +218,7 @@ via via1 $rail $replica_y 0.32
 hwire metal2 $replica_y [expr {$replica_x + 1.05}] $rail 0.4
 
 # vg bus and decoupling
+# the vg stack sits well above the cap, because unrelated metal3 must stay 1.34 um from the MIM
 hwire metal2 $vg_y -$resistor_x $resistor_x 0.5
 pin vg metal2 -3.0 $vg_y
 place mixer_decoupling CVG 0 $decoupling_y
