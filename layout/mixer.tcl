@@ -160,6 +160,7 @@ proc side {sign names} {
 side -1 {inner_switch MSW2 outer_switch MSW1 precharge_switch MPC1 gate_resistor RG1 rf rf_p if if_p outer_gate g_p}
 side 1 {inner_switch MSW3 outer_switch MSW4 precharge_switch MPC2 gate_resistor RG2 rf rf_n if if_n outer_gate g_n}
 
+# ring bridge on the axis and the pch wire
 hwire locali 0 -0.55 0.55 0.34
 hwire metal3 $pch_y -7.485 7.485 0.4
 pin pch metal3 0 $pch_y
@@ -223,7 +224,7 @@ hwire metal2 $vg_y -$resistor_x $resistor_x 0.5
 pin vg metal2 -3.0 $vg_y
 place mixer_decoupling CVG 0 $decoupling_y
 via via2 0 $vg_y
-via metal3 0 $vg_y 0.6
+rect metal3 -0.3 [expr {$vg_y - 0.3}] 0.3 [expr {$vg_y + 0.3}]
 via via3 0 $vg_y
 vwire metal4 0 $vg_y [expr {$decoupling_y + 9.0}] 1.0
 foreach sign {-1 1} {
