@@ -13,13 +13,13 @@ xrfnet bal_p bal_n rf_p rf_n rf_network
 
 xiref vdda vref_supply iref iref_source
 xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
-xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix vdda 0 mixer
+xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix 0 vdda 0 mixer
 
 * gate level reference from an idle copy of the mixer
 * Its gates sit on its own vg, so no current flows in its gate resistors.
 * its replica current returns through a copy of vcm, so that vcm itself carries only the real mixer's
 evcm_copy vcm_copy 0 vcm 0 1
-xmixref vcm_copy vcm_copy vcm_copy vcm_copy vg_ref vg_ref vg_ref vcm_copy ib_ref vdda 0 mixer
+xmixref vcm_copy vcm_copy vcm_copy vcm_copy vg_ref vg_ref vg_ref vcm_copy ib_ref 0 vdda 0 mixer
 iref_mix ib_ref 0 10u
 
 * frozen switch gates, vgon is set to +0.45 (on) or -0.45 (off)
