@@ -36,7 +36,7 @@ xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
 
-xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half comp_clk pre_en cmp_out bb_p bb_n vdda 0 antsubrx_analog
+xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 comp_clk pre_en cmp_out bb_p bb_n vdda 0 antsubrx_analog
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 

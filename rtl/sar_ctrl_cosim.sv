@@ -2,8 +2,8 @@
 
 // d_cosim connects ports by position, so each direction is one vector
 module sar_ctrl_cosim (
-    input  logic [2:0] inputs,
-    output logic [9:0] outputs
+    input  logic [2:0]  inputs,
+    output logic [10:0] outputs
 );
 
     logic       en;
@@ -14,9 +14,10 @@ module sar_ctrl_cosim (
     logic       cal_done;
     logic       comp_clk;
     logic       pre_en;
+    logic       pch;
 
     assign {en, clk_cal, comp} = inputs;
-    assign outputs = {pre_en, comp_clk, cal_done, half, trim};
+    assign outputs = {pch, pre_en, comp_clk, cal_done, half, trim};
 
     sar_ctrl core (.*);
 

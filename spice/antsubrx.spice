@@ -8,7 +8,7 @@ xbuf_clk clk_cal vssd vssd vddd vddd clk_d sky130_fd_sc_hd__buf_1
 xbuf_cmp comp vssd vssd vddd vddd comp_d sky130_fd_sc_hd__buf_1
 
 * calibration logic
-xsar en_d clk_d comp_d s0 s1 s2 s3 s4 s5 s_half s_done s_cclk s_pre sar_ctrl
+xsar en_d clk_d comp_d s0 s1 s2 s3 s4 s5 s_half s_done s_cclk s_pre s_pch sar_ctrl
 
 * logic outputs into the analog cells
 xbuf_t0 s0 vssd vssd vddd vddd trim0 sky130_fd_sc_hd__buf_1
@@ -20,9 +20,10 @@ xbuf_t5 s5 vssd vssd vddd vddd trim5 sky130_fd_sc_hd__buf_1
 xbuf_half s_half vssd vssd vddd vddd half sky130_fd_sc_hd__buf_1
 xbuf_cclk s_cclk vssd vssd vddd vddd comp_clk sky130_fd_sc_hd__buf_1
 xbuf_pre s_pre vssd vssd vddd vddd pre_en sky130_fd_sc_hd__buf_1
+xbuf_pch s_pch vssd vssd vddd vddd pch sky130_fd_sc_hd__buf_1
 xbuf_done s_done vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_1
 
 * analog channel
-xana rf_p rf_n lo_p lo_n iref en_d enb_d trim0 trim1 trim2 trim3 trim4 trim5 half
+xana rf_p rf_n lo_p lo_n iref en_d enb_d trim0 trim1 trim2 trim3 trim4 trim5 half pch
 + comp_clk pre_en comp bb_p bb_n vdda vssa antsubrx_analog
 .ends

@@ -68,12 +68,12 @@ C {lab_pin.sym} 580 250 0 0 {name=l34 lab=pvcm}
 C {lab_pin.sym} 620 220 0 1 {name=l35 lab=vdda}
 C {lab_pin.sym} 620 250 0 1 {name=l36 lab=vdda}
 T {vcm mirror diode} 640 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MP6 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MP6 L=1 W=4.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 280 0 1 {name=l37 lab=vcm}
 C {lab_pin.sym} 880 250 0 0 {name=l38 lab=pvcm}
 C {lab_pin.sym} 920 220 0 1 {name=l39 lab=vdda}
 C {lab_pin.sym} 920 250 0 1 {name=l40 lab=vdda}
-T {10 uA into RVCM} 940 290 0 0 0.2 0.2 {}
+T {4.6 uA, the replica adds about 6.7 uA} 940 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=RVCM W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 220 0 1 {name=l41 lab=vcm}
 C {lab_pin.sym} 1200 280 0 1 {name=l42 lab=vssa}

@@ -29,16 +29,18 @@ mutant() {
 }
 
 # known answers
-mutant no_trim_reset '/trim     <= MID_SCALE;/d'
+mutant no_trim_reset '0,/trim *<= MID_SCALE;/{/trim *<= MID_SCALE;/d}'
 mutant sync_reset 's/always_ff @(posedge clk_cal or negedge en)/always_ff @(posedge clk_cal)/'
 mutant floating_strobe 's/assign comp_clk = .*/assign comp_clk = 1'"'"'bz;/'
 mutant garbled 's/end else if (!cal_done)/end elsif (!cal_done)/'
+mutant no_precharge_reset '/precharge <= 1'"'"'b1;/d'
 
 expect design zero "unknown_outputs = 0" rtl/sar_ctrl.sv
 expect no_trim_reset zero "unknown_outputs = 6" "$work/no_trim_reset.sv"
 expect sync_reset zero "unknown_outputs = 10" "$work/sync_reset.sv"
 # the comparator is never clocked, so its unknown decision reaches trim too
 expect floating_strobe zero "unknown_outputs = 7" "$work/floating_strobe.sv"
+expect no_precharge_reset zero "unknown_outputs = 1" "$work/no_precharge_reset.sv"
 
 # inputs that must fail
 expect garbled nonzero "" "$work/garbled.sv"
@@ -76,15 +78,19 @@ sweep() {
 }
 
 mutant inverted_decision 's/comp ? trim & ~trial : trim/comp ? trim : trim \& ~trial/'
-mutant no_half 's/half   <= 1'"'"'b1;/half   <= 1'"'"'b0;/'
+mutant no_half 's/half *<= 1'"'"'b1;/half <= 1'"'"'b0;/'
 mutant short_settle 's/SETTLE_CYCLES = 2'"'"'d3/SETTLE_CYCLES = 2'"'"'d2/'
 mutant extra_strobe 's/strobe <= 1'"'"'b0;/strobe <= strobe;/'
+mutant ungated_precharge 's/assign pch = en & precharge;/assign pch = precharge;/'
+mutant held_precharge 's/precharge <= 1'"'"'b0;/precharge <= 1'"'"'b1;/'
 
 sweep design none rtl/sar_ctrl.sv
 sweep inverted_decision some "$work/inverted_decision.sv"
 sweep no_half some "$work/no_half.sv"
 sweep short_settle some "$work/short_settle.sv"
 sweep extra_strobe some "$work/extra_strobe.sv"
+sweep ungated_precharge some "$work/ungated_precharge.sv"
+sweep held_precharge some "$work/held_precharge.sv"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -19,6 +19,7 @@ module sar_ctrl_tb;
     logic       cal_done;
     logic       comp_clk;
     logic       pre_en;
+    logic       pch;
 
     int offset;
     int passed = 0;
@@ -26,6 +27,9 @@ module sar_ctrl_tb;
     int strobes;
     int strobes_late;
     int strobes_unarmed;
+    int strobes_precharged;
+    real precharge_end;
+    real first_strobe;
     int errors;
     int count = 0;
 
@@ -43,7 +47,11 @@ module sar_ctrl_tb;
         strobes++;
         if (cal_done) strobes_late++;
         if (!pre_en || !half) strobes_unarmed++;
+        if (pch) strobes_precharged++;
+        if (strobes == 1) first_strobe = $realtime;
     end
+
+    always @(negedge pch) precharge_end = $realtime;
 
     // largest code whose half-step shifted output is not above zero
     function automatic int expected_code(int input_offset);
@@ -61,9 +69,10 @@ module sar_ctrl_tb;
     endtask
 
     task automatic check_reset();
-        check(trim == 6'd32 && half == 1'b0 && cal_done == 1'b0 && pre_en == 1'b0 && comp_clk == 1'b0,
-              $sformatf("reset state trim=%0d half=%b cal_done=%b pre_en=%b comp_clk=%b",
-                        trim, half, cal_done, pre_en, comp_clk));
+        check(trim == 6'd32 && half == 1'b0 && cal_done == 1'b0 && pre_en == 1'b0 && comp_clk == 1'b0 &&
+              pch == 1'b0,
+              $sformatf("reset state trim=%0d half=%b cal_done=%b pre_en=%b comp_clk=%b pch=%b",
+                        trim, half, cal_done, pre_en, comp_clk, pch));
     endtask
 
     task automatic calibrate(real phase, bit abort);
@@ -82,8 +91,10 @@ module sar_ctrl_tb;
         strobes = 0;
         strobes_late = 0;
         strobes_unarmed = 0;
+        strobes_precharged = 0;
         en = 1'b1;
         start = $realtime;
+        #1 check(pch === 1'b1, "pch not high right after en");
 
         if (abort) begin
             repeat (8) @(posedge clk_cal);
@@ -93,6 +104,7 @@ module sar_ctrl_tb;
             #(phase) en = 1'b1;
             start = $realtime;
             strobes = 0;
+            #1 check(pch === 1'b1, "pch not high right after en");
         end
 
         fork
@@ -107,7 +119,10 @@ module sar_ctrl_tb;
               $sformatf("cal_done %.1f ns after en", done_time));
         check(strobes == 6, $sformatf("%0d comparator clocks", strobes));
         check(strobes_unarmed == 0, "comparator clocked with pre_en or half low");
-        check(half == 1'b0 && pre_en == 1'b0, "half or pre_en high after cal_done");
+        check(half == 1'b0 && pre_en == 1'b0 && pch == 1'b0, "half, pre_en or pch high after cal_done");
+        check(strobes_precharged == 0, "comparator clocked during the precharge");
+        check(first_strobe - precharge_end > 0 && first_strobe - precharge_end <= PERIOD / 2,
+              $sformatf("pch fell %.1f ns before the first strobe", first_strobe - precharge_end));
 
         expected = expected_code(offset);
         residual = output_level(trim, 1'b0, offset);
@@ -118,7 +133,7 @@ module sar_ctrl_tb;
 
         // code and flags hold while en stays high
         repeat (4) @(negedge clk_cal);
-        check(trim == expected && cal_done == 1'b1, "code or cal_done moved after calibration");
+        check(trim == expected && cal_done == 1'b1 && pch == 1'b0, "code, cal_done or pch moved after calibration");
         check(strobes_late == 0, "comparator clocked after calibration");
     endtask
 

@@ -12,8 +12,9 @@ module sar_reset_tb;
     logic       cal_done;
     logic       comp_clk;
     logic       pre_en;
+    logic       pch;
 
-    logic [9:0] unknown = '0;
+    logic [10:0] unknown = '0;
     logic [7:0] pattern = 8'hb5;
 
     sar_ctrl dut (.*);
@@ -27,9 +28,9 @@ module sar_reset_tb;
     end
 
     task automatic sample_outputs();
-        logic [9:0] outputs;
-        outputs = {pre_en, comp_clk, cal_done, half, trim};
-        for (int i = 0; i < 10; i++)
+        logic [10:0] outputs;
+        outputs = {pch, pre_en, comp_clk, cal_done, half, trim};
+        for (int i = 0; i < 11; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
     endtask
 
