@@ -1,4 +1,4 @@
-antsubrx channel from power-down: calibration, supply current and conversion gain
+antsubrx channel from power-down: calibration, drift, supply current and conversion gain
 .include $ROOT/benches/application.inc
 .include $ROOT/spice/sar_ctrl.spice
 .include $ROOT/spice/antsubrx_analog.spice
@@ -9,10 +9,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vref vref_supply 0 {vdd}
 
-* enable and calibration clock with real edges through 100 ohm
+* en rises 1 ns ahead of the first clock edge, the phase that leaves the least settling time
 ven en_src 0 pwl(0 0 1n 0 1.2n {vddd})
 ren en_src en 100
-vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n 249.8n 500n)
+vclk clk_src 0 pulse(0 {vddd} 2n 0.2n 0.2n 249.8n 500n)
 rclk clk_src clk_cal 100
 
 * LO: 0 dBm from 50 ohm
@@ -20,8 +20,9 @@ vlo lo_src 0 sin(0 0.632 200meg)
 rlo lo_src lo_in 50
 xlobal lo_in lo_p lo_n lo_balun
 
-* RF: terminated and silent to 13 us, then -70 dBm at 401 MHz
-vrf rf_src 0 sin(0 200u 401meg 13u)
+* RF: terminated and silent through calibration, then -70 dBm at 401 and at 406 MHz
+vrf1 rf_src rf_mid sin(0 200u 401meg 6.6u)
+vrf2 rf_mid 0 sin(0 200u 406meg 6.6u)
 rrf rf_src rf_in 50
 xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
@@ -44,7 +45,7 @@ ct0 trim0 0 10f
 
 .control
 save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
-tran 50p 17u 0 50p
+tran 50p 9.6u 0 50p
 linearize
 set wr_singlescale
 set wr_vecnames

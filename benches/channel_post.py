@@ -8,11 +8,14 @@ import numpy as np
 integrate = getattr(np, 'trapezoid', None) or np.trapz
 
 LO_PERIOD = 5e-9
-IF_FREQUENCY = 1e6
+TONES = {'conv_gain_db': 1e6, 'conv_gain_406_db': 6e6}
 TONE_REFERENCE = 100e-6
+TONE_START = 6.6e-6
 SETTLE_BAND = 2e-3
-FINAL_WINDOW = (12e-6, 13e-6)
-GAIN_WINDOW = (14e-6, 17e-6)
+FINAL_WINDOW = (8.6e-6, 9.6e-6)
+GAIN_WINDOW = (7.6e-6, 9.6e-6)
+DRIFT_SPAN = 1e-6
+DRIFT_LATEST_END = 4e-6
 TRIM_COLUMNS = ['v(trim5)', 'v(trim4)', 'v(trim3)', 'v(trim2)', 'v(trim1)', 'v(trim0)']
 
 
@@ -47,7 +50,7 @@ def crossing(time, signal, level, after=0.0):
 
 def window_mean(time, signal, start, stop):
     inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
+    if np.count_nonzero(inside) < 2 or time[0] > start or time[-1] < stop - LO_PERIOD:
         raise MeasurementError('the run does not cover %.3g to %.3g s' % (start, stop))
     return integrate(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
@@ -74,6 +77,14 @@ def tone_amplitude(time, signal, frequency, start, stop):
     return abs(phasor)
 
 
+def trim_code(table, time, at, vddd):
+    index = min(np.searchsorted(time, at), len(time) - 1)
+    code = 0
+    for name in TRIM_COLUMNS:
+        code = 2 * code + int(table[name][index] > vddd / 2)
+    return code
+
+
 def measure(table, vddd):
     for name in ['v(bb_p)', 'v(bb_n)', 'v(en)', 'v(cal_done)', 'i(vdda)']:
         if name not in table:
@@ -88,11 +99,12 @@ def measure(table, vddd):
     done = crossing(time, table['v(cal_done)'], vddd / 2, after=enable)
     final = window_mean(time, diff, *FINAL_WINDOW)
 
-    centres, means = period_means(time, diff, enable, FINAL_WINDOW[1], LO_PERIOD)
+    centres, means = period_means(time, diff, enable, TONE_START, LO_PERIOD)
     outside = np.nonzero(np.abs(means - final) > SETTLE_BAND)[0]
     settled = centres[outside[-1]] if len(outside) else enable
     notes = []
-    if done is None:
+    rose = done is not None
+    if not rose:
         done = time[-1]
         notes.append('cal_done never rose; cal_time_us is the length of the run')
     figures['cal_done_us'] = (done - enable) * 1e6
@@ -102,17 +114,28 @@ def measure(table, vddd):
     figures['final_signed_mv'] = final * 1e3
     figures['idd_ma'] = -window_mean(time, table['i(vdda)'], *FINAL_WINDOW) * 1e3
 
-    if all(name in table for name in TRIM_COLUMNS):
-        at = np.searchsorted(time, FINAL_WINDOW[0])
-        code = 0
-        for name in TRIM_COLUMNS:
-            code = 2 * code + int(table[name][at] > vddd / 2)
-        figures['trim_code'] = code
+    has_code = all(name in table for name in TRIM_COLUMNS)
+    if has_code:
+        figures['trim_code'] = trim_code(table, time, FINAL_WINDOW[0], vddd)
+
+    # drift of the held code, from the first microsecond after cal_done to the final window
+    if not rose:
+        notes.append('no post_cal_drift_mv without cal_done')
+    elif FINAL_WINDOW[1] - done < DRIFT_LATEST_END:
+        notes.append('cal_done at %.3f us is too late for post_cal_drift_mv' % figures['cal_done_us'])
+    elif has_code and trim_code(table, time, done, vddd) != trim_code(table, time, FINAL_WINDOW[1], vddd):
+        notes.append('the trim code moved after cal_done; no post_cal_drift_mv')
+    else:
+        drift = final - window_mean(time, diff, done, done + DRIFT_SPAN)
+        figures['post_cal_drift_mv'] = abs(drift) * 1e3
+        figures['post_cal_drift_signed_mv'] = drift * 1e3
 
     if time[-1] >= GAIN_WINDOW[1] - LO_PERIOD:
-        amplitude = tone_amplitude(time, diff, IF_FREQUENCY, *GAIN_WINDOW)
-        figures['if_amplitude_mv'] = amplitude * 1e3
-        figures['conv_gain_db'] = 20 * math.log10(max(amplitude, 1e-12) / TONE_REFERENCE)
+        for name, frequency in TONES.items():
+            amplitude = tone_amplitude(time, diff, frequency, *GAIN_WINDOW)
+            if name == 'conv_gain_db':
+                figures['if_amplitude_mv'] = amplitude * 1e3
+            figures[name] = 20 * math.log10(max(amplitude, 1e-12) / TONE_REFERENCE)
     return figures, notes
 
 

@@ -13,11 +13,15 @@ STEP = 0.1e-9
 VDDD = 1.8
 
 
-def synthetic(offset=-3e-3, tone=3.16e-3, done_at=6.0e-6, settle_at=5.0e-6, step_size=20e-3, current=0.45e-3, code=37):
-    time = np.arange(0, 17e-6 + STEP / 2, STEP)
+def synthetic(offset=-3e-3, tone=3.16e-3, tone_406=1.5e-3, done_at=5.5e-6, settle_at=5.0e-6, step_size=20e-3,
+              current=0.45e-3, code=37, drift=0.0):
+    time = np.arange(0, 9.6e-6 + STEP / 2, STEP)
     diff = np.where(time < settle_at, offset + step_size, offset)
+    diff = diff + np.where((time >= done_at) & (time < done_at + 1e-6), -drift, 0.0)
     diff = diff + 5e-3 * np.sin(2 * math.pi * 200e6 * time)
-    diff = diff + np.where(time >= 13e-6, tone * np.cos(2 * math.pi * 1e6 * time + 0.3), 0.0)
+    running = time >= channel_post.TONE_START
+    diff = diff + np.where(running, tone * np.cos(2 * math.pi * 1e6 * time + 0.3), 0.0)
+    diff = diff + np.where(running, tone_406 * np.sin(2 * math.pi * 6e6 * time - 1.1), 0.0)
     table = {
         'time': time,
         'v(bb_p)': 0.4 + diff / 2,
@@ -37,10 +41,43 @@ def test_known_answers():
     assert figures['final_offset_mv'] == pytest.approx(3.0, abs=0.01)
     assert figures['final_signed_mv'] == pytest.approx(-3.0, abs=0.01)
     assert figures['conv_gain_db'] == pytest.approx(20 * math.log10(31.6), abs=0.05)
+    assert figures['conv_gain_406_db'] == pytest.approx(20 * math.log10(15.0), abs=0.05)
     assert figures['idd_ma'] == pytest.approx(0.45, rel=1e-3)
-    assert figures['cal_done_us'] == pytest.approx(6.0, abs=0.01)
-    assert figures['cal_time_us'] == pytest.approx(6.0, abs=0.01)
+    assert figures['cal_done_us'] == pytest.approx(5.5, abs=0.01)
+    assert figures['cal_time_us'] == pytest.approx(5.5, abs=0.01)
     assert figures['trim_code'] == 37
+    assert figures['post_cal_drift_mv'] == pytest.approx(0.0, abs=0.005)
+
+
+def test_each_tone_has_its_own_gain():
+    figures, _ = channel_post.measure(synthetic(tone=1.0e-3, tone_406=2.0e-3), VDDD)
+    assert figures['conv_gain_db'] == pytest.approx(20.0, abs=0.05)
+    assert figures['conv_gain_406_db'] == pytest.approx(20 * math.log10(20.0), abs=0.05)
+
+
+def test_drift_after_cal_done_in_both_directions():
+    rising, _ = channel_post.measure(synthetic(drift=0.4e-3), VDDD)
+    falling, _ = channel_post.measure(synthetic(drift=-0.2e-3), VDDD)
+    assert rising['post_cal_drift_signed_mv'] == pytest.approx(0.4, abs=0.01)
+    assert rising['post_cal_drift_mv'] == pytest.approx(0.4, abs=0.01)
+    assert falling['post_cal_drift_signed_mv'] == pytest.approx(-0.2, abs=0.01)
+    assert falling['post_cal_drift_mv'] == pytest.approx(0.2, abs=0.01)
+    assert rising['final_signed_mv'] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_drift_needs_a_late_enough_final_window():
+    figures, notes = channel_post.measure(synthetic(done_at=6.0e-6, settle_at=5.0e-6), VDDD)
+    assert 'post_cal_drift_mv' not in figures
+    assert any('too late' in note for note in notes)
+
+
+def test_drift_needs_a_held_code():
+    table = synthetic(drift=0.4e-3)
+    moved = table['time'] > 7e-6
+    table['v(trim0)'] = np.where(moved, VDDD - table['v(trim0)'], table['v(trim0)'])
+    figures, notes = channel_post.measure(table, VDDD)
+    assert 'post_cal_drift_mv' not in figures
+    assert any('trim code moved' in note for note in notes)
 
 
 def test_positive_offset_keeps_magnitude():
@@ -55,22 +92,23 @@ def test_large_negative_offset_is_not_small():
 
 
 def test_calibration_time_takes_the_later_event_in_both_orders():
-    settle_last, _ = channel_post.measure(synthetic(done_at=5.0e-6, settle_at=7.0e-6), VDDD)
-    done_last, _ = channel_post.measure(synthetic(done_at=7.0e-6, settle_at=5.0e-6), VDDD)
-    assert settle_last['cal_time_us'] == pytest.approx(7.0, abs=0.01)
-    assert done_last['cal_time_us'] == pytest.approx(7.0, abs=0.01)
+    settle_last, _ = channel_post.measure(synthetic(done_at=5.0e-6, settle_at=6.0e-6), VDDD)
+    done_last, _ = channel_post.measure(synthetic(done_at=6.0e-6, settle_at=5.0e-6), VDDD)
+    assert settle_last['cal_time_us'] == pytest.approx(6.0, abs=0.01)
+    assert done_last['cal_time_us'] == pytest.approx(6.0, abs=0.01)
 
 
 def test_small_wander_inside_the_band_is_settled():
-    figures, _ = channel_post.measure(synthetic(step_size=1e-3, settle_at=9e-6, done_at=6e-6), VDDD)
-    assert figures['cal_time_us'] == pytest.approx(6.0, abs=0.01)
+    figures, _ = channel_post.measure(synthetic(step_size=1e-3, settle_at=6.5e-6, done_at=5.5e-6), VDDD)
+    assert figures['cal_time_us'] == pytest.approx(5.5, abs=0.01)
 
 
 def test_cal_done_that_never_rises_fails_the_row():
     table = synthetic()
     table['v(cal_done)'] = np.zeros_like(table['time'])
     figures, notes = channel_post.measure(table, VDDD)
-    assert figures['cal_time_us'] > 16.9
+    assert figures['cal_time_us'] > 9.5
+    assert 'post_cal_drift_mv' not in figures
     assert notes
 
 
@@ -88,7 +126,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_short_run_fails():
     table = synthetic()
-    keep = table['time'] < 10e-6
+    keep = table['time'] < 9e-6
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(channel_post.MeasurementError):
         channel_post.measure(short, VDDD)
