@@ -43,9 +43,13 @@ ct2 trim2 0 10f
 ct1 trim1 0 10f
 ct0 trim0 0 10f
 
+* without tmax ngspice holds the step at the 50 ps output step. Up to 200 ps the truncation
+* error sets it, and at reltol 1e-4 that costs more rejected steps than it saves.
+.option reltol=3e-4
+
 .control
 save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
-tran 50p 9.6u 0 50p
+tran 50p 9.6u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames

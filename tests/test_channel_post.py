@@ -137,3 +137,10 @@ def test_command_exits_nonzero_without_data(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert 'conv_gain_db' not in result.stdout
+
+
+def test_missing_vector_fails():
+    table = synthetic()
+    del table['v(cal_done)']
+    with pytest.raises(channel_post.MeasurementError):
+        channel_post.measure(table, VDDD)
