@@ -21,8 +21,8 @@ rlo lo_src lo_in 50
 xlobal lo_in lo_p lo_n lo_balun
 
 * RF: terminated and silent through calibration, then -70 dBm at 401 and at 406 MHz
-vrf1 rf_src rf_mid sin(0 200u 401meg 6.6u)
-vrf2 rf_mid 0 sin(0 200u 406meg 6.6u)
+vrf1 rf_src rf_mid sin(0 200u 401meg 7.1u)
+vrf2 rf_mid 0 sin(0 200u 406meg 7.1u)
 rrf rf_src rf_in 50
 xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
@@ -49,7 +49,7 @@ ct0 trim0 0 10f
 
 .control
 save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
-tran 50p 9.6u 0 200p
+tran 50p 10.1u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames

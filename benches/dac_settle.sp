@@ -9,23 +9,25 @@ ven en 0 {vdd}
 venb enb 0 0
 vpre pre_en 0 {vddd}
 
-* calibration clock at 45% duty, rising every 0.5 us; the latch fires on its falling edge
-vclk clk_src 0 pulse(0 {vddd} 0.5u 0.2n 0.2n 224.8n 500n)
-rclk clk_src clk 100
-xclkinv clk 0 0 vddd vddd comp_clk sky130_fd_sc_hd__inv_1
+* calibration clock at 45% duty, rising every 0.5 us; the latch fires on its falling edges
+* from 1.225 us, while the SAR holds its clock off for the extra cycle of the second trial
+vcc comp_src 0 pulse(0 {vddd} 1.225u 0.2n 0.2n 274.6n 500n)
+xclkbuf comp_src 0 0 vddd vddd comp_clk sky130_fd_sc_hd__buf_1
 
-* code 16 to 32 on the rising edge at 0.5 us, as a trial step of the second bit from below,
-* ending near the trip point; half released at 2 us for the preamp gain
+* second trial: code 16 to 32 on the edge at 0.5 us, decided 725 ns later
+* third trial: code 40 to 32 on the edge at 2 us, decided 225 ns later
+* both end near the trip point; half is released at 3 us for the preamp gain
+vc3 c3 0 pwl(0 0 1.5u 0 1.5002u {vddd} 2u {vddd} 2.0002u 0)
 vc4 c4 0 pwl(0 {vddd} 0.5u {vddd} 0.5002u 0)
 vc5 c5 0 pwl(0 0 0.5u 0 0.5002u {vddd})
-vch ch 0 pwl(0 {vddd} 2u {vddd} 2.0002u 0)
+vch ch 0 pwl(0 {vddd} 3u {vddd} 3.0002u 0)
+xb3 c3 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
 xb4 c4 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_1
 xb5 c5 0 0 vddd vddd t5 sky130_fd_sc_hd__buf_1
 xbh ch 0 0 vddd vddd half sky130_fd_sc_hd__buf_1
 xb0 0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_1
 xb1 0 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_1
 xb2 0 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_1
-xb3 0 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_1
 
 vlo lo_src 0 sin(0 0.632 200meg)
 rlo lo_src lo_in 50
@@ -42,18 +44,20 @@ cbn bb_n 0 2p
 
 .control
 save v(bb_p) v(bb_n) v(xana.xcmp.ya) v(xana.xcmp.yb)
-tran 50p 2.73u 0 50p
+tran 50p 3.73u 0 50p
 let pre = v(xana.xcmp.ya) - v(xana.xcmp.yb)
 let diff = v(bb_p) - v(bb_n)
 
-* each level is the mean of the last LO period before a strobe, at 0.725, 1.725 and 2.725 us
-meas tran y_strobe avg pre from=0.720u to=0.725u
-meas tran y_settled avg pre from=1.720u to=1.725u
-meas tran y_half avg pre from=2.720u to=2.725u
+* each level is the mean of the last LO period before a strobe
+meas tran y_second avg pre from=1.220u to=1.225u
+meas tran y_third avg pre from=2.220u to=2.225u
+meas tran y_settled avg pre from=2.720u to=2.725u
+meas tran y_half avg pre from=3.720u to=3.725u
 meas tran bb_before avg diff from=0.495u to=0.5u
-meas tran bb_strobe avg diff from=0.720u to=0.725u
-meas tran bb_settled avg diff from=1.720u to=1.725u
-meas tran bb_half avg diff from=2.720u to=2.725u
+meas tran bb_second avg diff from=1.220u to=1.225u
+meas tran bb_third avg diff from=2.220u to=2.225u
+meas tran bb_settled avg diff from=2.720u to=2.725u
+meas tran bb_half avg diff from=3.720u to=3.725u
 
 let step_mv = (bb_settled - bb_before) * 1e3
 let preamp_gain = (y_half - y_settled) / (bb_half - bb_settled)
@@ -66,13 +70,23 @@ if preamp_gain lt 5
   quit 1
 end
 
-let error_mv = abs(y_strobe - y_settled) / preamp_gain * 1e3
+* input-referred error at each strobe, and the worse of the two
+let second_mv = abs(y_second - y_settled) / preamp_gain * 1e3
+let third_mv = abs(y_third - y_settled) / preamp_gain * 1e3
+let error_mv = second_mv
+if third_mv gt second_mv
+  let error_mv = third_mv
+end
 echo "step_mv = $&step_mv"
 echo "preamp_gain = $&preamp_gain"
+echo "second_mv = $&second_mv"
+echo "third_mv = $&third_mv"
 echo "error_mv = $&error_mv"
 
 * the share of the output itself, before the preamp
-let bb_error_mv = abs(bb_strobe - bb_settled) * 1e3
-echo "bb_error_mv = $&bb_error_mv"
+let bb_second_mv = abs(bb_second - bb_settled) * 1e3
+let bb_third_mv = abs(bb_third - bb_settled) * 1e3
+echo "bb_second_mv = $&bb_second_mv"
+echo "bb_third_mv = $&bb_third_mv"
 .endc
 .end

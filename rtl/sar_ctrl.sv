@@ -20,6 +20,7 @@ module sar_ctrl (
     logic [5:0] trial;
     logic       strobe;
     logic       precharge;
+    logic       hold;
 
     // enable synchroniser
     always_ff @(posedge clk_cal or negedge en)
@@ -39,6 +40,7 @@ module sar_ctrl (
             cal_done  <= 1'b0;
             pre_en    <= 1'b0;
             precharge <= 1'b1;
+            hold      <= 1'b0;
         end else if (!sync[1]) begin
             pre_en <= sync[0];
         end else if (settle != SETTLE_CYCLES) begin
@@ -50,9 +52,18 @@ module sar_ctrl (
                 strobe    <= 1'b1;
                 precharge <= 1'b0;
             end
+        end else if (hold) begin
+            hold   <= 1'b0;
+            strobe <= 1'b1;
         end else if (trial != 6'd0) begin
             trim  <= (comp ? trim & ~trial : trim) | (trial >> 1);
             trial <= trial >> 1;
+
+            // the 16-code step of the second trial gets one more cycle to settle
+            if (trial[5]) begin
+                hold   <= 1'b1;
+                strobe <= 1'b0;
+            end
             if (trial[0]) begin
                 half   <= 1'b0;
                 strobe <= 1'b0;

@@ -13,9 +13,9 @@ STEP = 0.1e-9
 VDDD = 1.8
 
 
-def synthetic(offset=-3e-3, tone=3.16e-3, tone_406=1.5e-3, done_at=5.5e-6, settle_at=5.0e-6, step_size=20e-3,
+def synthetic(offset=-3e-3, tone=3.16e-3, tone_406=1.5e-3, done_at=6.0e-6, settle_at=5.5e-6, step_size=20e-3,
               current=0.45e-3, code=37, drift=0.0):
-    time = np.arange(0, 9.6e-6 + STEP / 2, STEP)
+    time = np.arange(0, 10.1e-6 + STEP / 2, STEP)
     diff = np.where(time < settle_at, offset + step_size, offset)
     diff = diff + np.where((time >= done_at) & (time < done_at + 1e-6), -drift, 0.0)
     diff = diff + 5e-3 * np.sin(2 * math.pi * 200e6 * time)
@@ -43,8 +43,8 @@ def test_known_answers():
     assert figures['conv_gain_db'] == pytest.approx(20 * math.log10(31.6), abs=0.05)
     assert figures['conv_gain_406_db'] == pytest.approx(20 * math.log10(15.0), abs=0.05)
     assert figures['idd_ma'] == pytest.approx(0.45, rel=1e-3)
-    assert figures['cal_done_us'] == pytest.approx(5.5, abs=0.01)
-    assert figures['cal_time_us'] == pytest.approx(5.5, abs=0.01)
+    assert figures['cal_done_us'] == pytest.approx(6.0, abs=0.01)
+    assert figures['cal_time_us'] == pytest.approx(6.0, abs=0.01)
     assert figures['trim_code'] == 37
     assert figures['post_cal_drift_mv'] == pytest.approx(0.0, abs=0.005)
 
@@ -66,14 +66,14 @@ def test_drift_after_cal_done_in_both_directions():
 
 
 def test_drift_needs_a_late_enough_final_window():
-    figures, notes = channel_post.measure(synthetic(done_at=6.0e-6, settle_at=5.0e-6), VDDD)
+    figures, notes = channel_post.measure(synthetic(done_at=6.5e-6, settle_at=5.5e-6), VDDD)
     assert 'post_cal_drift_mv' not in figures
     assert any('too late' in note for note in notes)
 
 
 def test_drift_needs_a_held_code():
     table = synthetic(drift=0.4e-3)
-    moved = table['time'] > 7e-6
+    moved = table['time'] > 7.5e-6
     table['v(trim0)'] = np.where(moved, VDDD - table['v(trim0)'], table['v(trim0)'])
     figures, notes = channel_post.measure(table, VDDD)
     assert 'post_cal_drift_mv' not in figures
@@ -92,22 +92,22 @@ def test_large_negative_offset_is_not_small():
 
 
 def test_calibration_time_takes_the_later_event_in_both_orders():
-    settle_last, _ = channel_post.measure(synthetic(done_at=5.0e-6, settle_at=6.0e-6), VDDD)
-    done_last, _ = channel_post.measure(synthetic(done_at=6.0e-6, settle_at=5.0e-6), VDDD)
-    assert settle_last['cal_time_us'] == pytest.approx(6.0, abs=0.01)
-    assert done_last['cal_time_us'] == pytest.approx(6.0, abs=0.01)
+    settle_last, _ = channel_post.measure(synthetic(done_at=5.5e-6, settle_at=6.5e-6), VDDD)
+    done_last, _ = channel_post.measure(synthetic(done_at=6.5e-6, settle_at=5.5e-6), VDDD)
+    assert settle_last['cal_time_us'] == pytest.approx(6.5, abs=0.01)
+    assert done_last['cal_time_us'] == pytest.approx(6.5, abs=0.01)
 
 
 def test_small_wander_inside_the_band_is_settled():
-    figures, _ = channel_post.measure(synthetic(step_size=1e-3, settle_at=6.5e-6, done_at=5.5e-6), VDDD)
-    assert figures['cal_time_us'] == pytest.approx(5.5, abs=0.01)
+    figures, _ = channel_post.measure(synthetic(step_size=1e-3, settle_at=7.0e-6, done_at=6.0e-6), VDDD)
+    assert figures['cal_time_us'] == pytest.approx(6.0, abs=0.01)
 
 
 def test_cal_done_that_never_rises_fails_the_row():
     table = synthetic()
     table['v(cal_done)'] = np.zeros_like(table['time'])
     figures, notes = channel_post.measure(table, VDDD)
-    assert figures['cal_time_us'] > 9.5
+    assert figures['cal_time_us'] > 10.0
     assert 'post_cal_drift_mv' not in figures
     assert notes
 
@@ -126,7 +126,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_short_run_fails():
     table = synthetic()
-    keep = table['time'] < 9e-6
+    keep = table['time'] < 9.5e-6
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(channel_post.MeasurementError):
         channel_post.measure(short, VDDD)

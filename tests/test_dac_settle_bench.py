@@ -48,9 +48,10 @@ def ports():
     raise AssertionError('no antsubrx_analog in spice/antsubrx_analog.spice')
 
 
-def analog(tau_out, tau_preamp, gain=30.0, offset=0.3e-3, comparator=True):
-    """Output steps by 2 mV a code (half a step down while half is high), through one pole;
-    the preamp multiplies it by gain through a second pole."""
+def analog(tau_out, tau_preamp, gain=30.0, offset=0.3e-3, comparator=True, tau_up=None):
+    """Output steps by 2 mV a code (half a step down while half is high), through one pole
+    (tau_up in place of tau_out while it rises); the preamp multiplies it by gain through a
+    second pole."""
     code = ' + '.join('%d * u(v(t%d) - 0.9)' % (1 << k, k) for k in range(6))
     preamp = '''
 xcmp bb_p bb_n cmp
@@ -61,16 +62,17 @@ cya ya 0 1p
 eyb yb 0 ya 0 -1
 .ends
 ''' % (gain, tau_preamp / 1e-12) if comparator else ''
+    up = tau_up if tau_up else tau_out
     return '''
 .subckt antsubrx_analog %s
 btarget target 0 v = 2e-3 * (%s - 32) - 1e-3 * u(v(half) - 0.9) + %g
-rout target settled %g
+bcharge 0 settled i = (v(target) - v(settled)) * (u(v(target) - v(settled)) / %g + u(v(settled) - v(target)) / %g)
 cout settled 0 1p
 bbp bb_p 0 v = 0.4 + v(settled) / 2
 bbn bb_n 0 v = 0.4 - v(settled) / 2
 %s
 .ends
-''' % (ports(), code, offset, tau_out / 1e-12, preamp)
+''' % (ports(), code, offset, up / 1e-12, tau_out / 1e-12, preamp)
 
 
 def run(cells):
@@ -105,14 +107,20 @@ def residual_mv(step_mv, tau_out, tau_preamp, start, stop, points=501):
     return step_mv * total / points
 
 
+STROBE_WINDOW = (219.8e-9, 224.8e-9)
+
+
 class DacSettleBenchTest(unittest.TestCase):
 
     def test_known_residual(self):
+        # the third trial's 8-code step, decided 225 ns after its edge, is the worse one
         code, output = run([analog(50e-9, 20e-9)])
         self.assertEqual(code, 0, output)
-        expected = residual_mv(32.0, 50e-9, 20e-9, 219.8e-9, 224.8e-9)
-        self.assertAlmostEqual(expected, 0.625, delta=0.01)
-        self.assertAlmostEqual(figure(output, 'error_mv'), expected, delta=0.04)
+        expected = residual_mv(16.0, 50e-9, 20e-9, *STROBE_WINDOW)
+        self.assertAlmostEqual(expected, 0.313, delta=0.005)
+        self.assertAlmostEqual(figure(output, 'third_mv'), expected, delta=0.03)
+        self.assertLess(figure(output, 'second_mv'), 0.01)
+        self.assertAlmostEqual(figure(output, 'error_mv'), expected, delta=0.03)
         self.assertAlmostEqual(figure(output, 'step_mv'), 32.0, delta=0.05)
         self.assertAlmostEqual(figure(output, 'preamp_gain'), 30.0, delta=0.3)
 
@@ -120,9 +128,19 @@ class DacSettleBenchTest(unittest.TestCase):
         # the same output pole with a preamp twice as slow leaves a larger error at the strobe
         code, output = run([analog(50e-9, 40e-9)])
         self.assertEqual(code, 0, output)
-        expected = residual_mv(32.0, 50e-9, 40e-9, 219.8e-9, 224.8e-9)
-        self.assertAlmostEqual(figure(output, 'error_mv'), expected, delta=0.06)
-        self.assertGreater(figure(output, 'error_mv'), 2 * 0.625)
+        expected = residual_mv(16.0, 50e-9, 40e-9, *STROBE_WINDOW)
+        self.assertAlmostEqual(figure(output, 'error_mv'), expected, delta=0.04)
+        self.assertGreater(figure(output, 'error_mv'), 2 * 0.313)
+
+    def test_worse_trial_in_both_orders(self):
+        # an output that rises slowly and falls fast leaves the second trial (a rising step) worse
+        code, output = run([analog(5e-9, 2e-9, tau_up=200e-9)])
+        self.assertEqual(code, 0, output)
+        second = figure(output, 'second_mv')
+        third = figure(output, 'third_mv')
+        self.assertAlmostEqual(second, 32.0 * math.exp(-722.3e-9 / 200e-9), delta=0.1)
+        self.assertLess(third, 0.05)
+        self.assertAlmostEqual(figure(output, 'error_mv'), second, delta=1e-6)
 
     def test_fast_cells_settle(self):
         code, output = run([analog(2e-9, 2e-9)])

@@ -8,8 +8,8 @@ module sar_ctrl_tb;
     localparam int OFFSET_MIN = -660;
     localparam int OFFSET_MAX = 660;
     localparam real PERIOD = 500.0;
-    localparam real DONE_LATEST = 12 * PERIOD;
-    localparam real DONE_EARLIEST = 11 * PERIOD;
+    localparam real DONE_LATEST = 13 * PERIOD;
+    localparam real DONE_EARLIEST = 12 * PERIOD;
 
     logic       en;
     logic       clk_cal = 1'b0;
