@@ -36,5 +36,8 @@ let diff = v(bb_p) - v(bb_n)
 meas tran offset_avg avg diff from=1u to=2u
 let offset_mv = offset_avg*1e3
 echo "offset_mv = $&offset_mv"
+let cm = (v(bb_p) + v(bb_n))/2
+meas tran cm_avg avg cm from=1u to=2u
+echo "cm_v = $&cm_avg"
 .endc
 .end
