@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # drawn cells, each written by its Magic script as CELL.gds in build/layout
-DRAWN := mixer
+DRAWN := mixer tia
 layouts: $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout-images

@@ -1,5 +1,9 @@
 antsubrx tia loop stability by Middlebrook double injection
 .include $ROOT/benches/application.inc
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/mixer.spice
+.include $ROOT/build/xschem/trim_dac.spice
+.include $ROOT/build/xschem/comparator.spice
 
 vdda vdda 0 {vdd}
 vref vref_supply 0 {vdd}

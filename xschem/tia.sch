@@ -90,7 +90,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -160 0 1 {name=MCMR L=1 W=40 nf=4 mult=1
 C {lab_pin.sym} 1860 -160 0 0 {name=l23 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/res_high_po.sym} 1700 -250 0 0 {name=RCM W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -250 0 0 {name=l24 sig_type=std_logic lab=vssa}
-T {31 kohm between split tails, no DC drop; it sets cm loop gain and accuracy} 1540 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -250 0 0 {name=CCM W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {31 kohm between split tails, no DC drop; it sets cm loop gain and accuracy} 1540 -200 0 0 0.2 0.2 {}
+T {98 fF lead for the cm loop} 1800 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 120 0 0 {name=MCMD L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 120 0 1 {name=l25 sig_type=std_logic lab=vssa}
 T {diode drives the loads, 2 fingers against 11} 1540 154 0 0 0.2 0.2 {}
@@ -242,8 +244,10 @@ N 1880 -250 1880 -190 {lab=ctail_r}
 N 1680 -250 1660 -250 {}
 N 1700 -280 1700 -280 {}
 N 1700 -280 1520 -280 {}
-N 1700 -220 1700 -220 {}
-N 1700 -220 1880 -220 {}
+N 1700 -220 1780 -220 {}
+N 1780 -220 1880 -220 {}
+N 1780 -280 1700 -280 {}
+N 1780 -220 1700 -220 {}
 N 1520 120 1540 120 {}
 N 1880 120 1860 120 {}
 N 1520 -130 1520 90 {lab=cm_d}
