@@ -1,6 +1,3 @@
-# tia: devices from the kit's generators, each in its own cell with its guard ring;
-# wiring is a met3 track per net in one channel, reached by met4 stubs
-
 # cells are made fresh, so that a .mag left by an earlier run is never drawn over
 proc fresh {cell} {
     cellname create $cell

@@ -68,8 +68,8 @@ T {4 pF of load} 1140 154 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 680 -20 0 0 {name=RZP W=1.41 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 -20 0 0 {name=l18 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 50 0 0 {name=CCP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {nulling resistor 6.4 kohm, LHP zero near the output pole} 560 -10 0 0 0.2 0.2 {}
-T {miller cap 0.51 pF sets GBW} 560 100 0 0 0.2 0.2 {}
+T {nulling resistors 6.4 kohm, LHP zero near the output pole} 560 200 0 0 0.2 0.2 {}
+T {miller caps 0.51 pF set GBW} 560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 980 -20 0 0 {name=RZN W=1.41 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 940 -20 0 0 {name=l19 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 50 0 0 {name=CCN W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -81,7 +81,7 @@ C {sky130_fd_pr/res_high_po.sym} -700 -100 0 0 {name=RFP W=1.41 L=70 model=res_h
 C {lab_pin.sym} -740 -100 0 0 {name=l21 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -100 0 0 {name=CFP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 -100 0 0 {name=CINP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {R_F 16.4 kohm, C_F 0.51 pF: pole near 19 MHz} -1240 20 0 0 0.2 0.2 {}
+T {R_F 16.4 kohm with C_F 0.51 pF, pole near 19 MHz keeps 6 MHz flat} -1240 20 0 0 0.2 0.2 {}
 T {C_in 0.51 pF, more costs the off-state margin} -1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -160 0 0 {name=MCMS L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1540 -160 0 1 {name=l22 sig_type=std_logic lab=vdda}
@@ -91,14 +91,14 @@ C {lab_pin.sym} 1860 -160 0 0 {name=l23 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/res_high_po.sym} 1700 -250 0 0 {name=RCM W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -250 0 0 {name=l24 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -250 0 0 {name=CCM W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {31 kohm between split tails, no DC drop; it sets cm loop gain and accuracy} 1540 -200 0 0 0.2 0.2 {}
+T {31 kohm between split tails, no DC drop, lower is more accurate and less stable} 1540 -200 0 0 0.2 0.2 {}
 T {98 fF lead for the cm loop} 1800 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 120 0 0 {name=MCMD L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 120 0 1 {name=l25 sig_type=std_logic lab=vssa}
-T {diode drives the loads, 2 fingers against 11} 1540 154 0 0 0.2 0.2 {}
+T {diode drives the loads, 2 fingers against 11} 1540 184 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 1 {name=MCMO L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 120 0 0 {name=l26 sig_type=std_logic lab=vssa}
-T {balancing diode} 1660 154 0 0 0.2 0.2 {}
+T {balancing diode} 1960 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MOFFCM L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 300 0 1 {name=l27 sig_type=std_logic lab=vssa}
 T {loads off} 1340 334 0 0 0.2 0.2 {}
@@ -108,7 +108,7 @@ C {sky130_fd_pr/res_high_po.sym} 2160 300 0 0 {name=RSN W=0.35 L=109 model=res_h
 C {lab_pin.sym} 2120 300 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 300 0 0 {name=CSP W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 300 0 0 {name=CSN W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {cm sense 100 kohm, bypass 0.39 pF leads the cm loop} 2000 160 0 0 0.2 0.2 {}
+T {cm sense 100 kohm, bypass 0.39 pF leads the cm loop} 2000 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 480 0 0 {name=MOFFBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2340 480 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 480 0 0 {name=MOFFBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
