@@ -22,13 +22,13 @@ proc stack {x y from} {
     sq m4 $x $y 0.5
 }
 
-# terminals of each cell: name -> {x y net-role}, and the cell's extent
+# terminal positions and extents of the cells
 array set term {}
 array set ext {}
 
-# mosfet: gate strap with a tab above the ring, source strap on the top ends of the
-# even stripes, drain strap on the bottom ends of the odd ones; so moves the source and
-# drain stacks out of the ring, go moves the gate stack off centre, tie joins source and ring
+# mosfet with source strap on the even stripes at the top, drain strap on the odd ones
+# at the bottom and the gate stack above the ring; so and go move the stacks apart where
+# two cells share a column, tie puts the source on the ring
 proc mos {cell model W L nf {so 0.9} {go 0} {tie 1}} {
     global term ext
     set wf [expr {double($W) / $nf}]
@@ -80,7 +80,7 @@ proc mos {cell model W L nf {so 0.9} {go 0} {tie 1}} {
     save $cell
 }
 
-# dummy mosfet: gate, source, drain and ring all on the body
+# dummy mosfet, every terminal on the body
 proc dummy {cell model W L} {
     global term ext
     set P [expr {$L + 0.29}]
@@ -109,9 +109,8 @@ proc dummy {cell model W L} {
     save $cell
 }
 
-# res_high_po bars in one ring; roles per bar: d for a dummy tied to the ring, else a
-# terminal list {top bottom} where each is - (joined by a link) or net:side
-# (side u is a stack on the pad, l or r a strap out of the ring)
+# res_high_po bars in one ring; each bar is d (dummy on the ring) or {top bottom} ends,
+# each - (linked), net:u (stack on the pad) or net:l and net:r (strap out of the ring)
 proc resarr {cell wname w l roles links} {
     global term ext
     set nx [llength $roles]
@@ -152,7 +151,7 @@ proc resarr {cell wname w l roles links} {
             }
         }
     }
-    # series links between bar ends: {bar bar end layer}
+    # series links
     foreach link $links {
         lassign $link a b end layer
         set xa [expr {($a - ($nx - 1) / 2.0) * $pitch}]
@@ -172,8 +171,7 @@ proc resarr {cell wname w l roles links} {
     save $cell
 }
 
-# mim capacitor: both plates end on met4, the top plate over its left part and the
-# bottom plate on the strip at its right edge
+# mim capacitor
 proc mim {cell side} {
     global ext
     fresh $cell
