@@ -228,11 +228,12 @@ mos minl pfet_01v8_lvt 60 1 6 1.9 1.2 0
 dummy mdum pfet_01v8_lvt 10 1
 
 # R_F: two bars a side, a b b a between dummies
-resarr rf 1p41 1.41 35 {d {if_p:u -} {if_n:u -} {bb_p:u -} {bb_n:u -} d} {{1 4 bot m2} {2 3 bot m1}}
+resarr rf 1p41 1.41 35.7 {d {if_p:u -} {if_n:u -} {bb_p:u -} {bb_n:u -} d} {{1 4 bot m2} {2 3 bot m1}}
 # cm sense, the same pattern; bars 3 and 4 both end on sense
 resarr rs 0p35 0.35 54.5 {d {bb_p:u -} {bb_n:u -} {sense:u -} {- -} d} {{1 4 bot m2} {2 3 bot m1} {3 4 top m1}}
 resarr rz 1p41 1.41 26.4 {d {x_p:u z_p:l} {x_n:u z_n:r} d} {}
 resarr rcm 0p35 0.35 30 {{ctail:u ctail_r:r}} {}
+mim cap17 17
 mim cap16 16
 mim cap14 14
 mim cap7 7
@@ -309,7 +310,7 @@ foreach {cell side top bottom} {cap16 16 if_p bb_n cap16 16 if_n bb_p cap16 16 i
 }
 set xend $x
 set x [expr {$xright + 2.0}]
-foreach {cell side top bottom} {cap16 16 z_p drv_p cap16 16 z_n drv_n cap14 14 sense bb_p cap14 14 sense bb_n cap7 7 ctail ctail_r} {
+foreach {cell side top bottom} {cap17 17 z_p drv_p cap17 17 z_n drv_n cap14 14 sense bb_p cap14 14 sense bb_n cap7 7 ctail ctail_r} {
     set xc [next $cell]
     placecap $cell $xc [expr {-1.0 - $side / 2.0 - 0.2}] $side $top $bottom 0
 }

@@ -67,21 +67,21 @@ C {lab_pin.sym} 1140 120 0 1 {name=l17 sig_type=std_logic lab=vssa}
 T {4 pF of load} 1140 154 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 680 -20 0 0 {name=RZP W=1.41 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 -20 0 0 {name=l18 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 50 0 0 {name=CCP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 50 0 0 {name=CCP W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {nulling resistors 6.4 kohm, LHP zero near the output pole} 560 200 0 0 0.2 0.2 {}
-T {miller caps 0.51 pF set GBW} 560 230 0 0 0.2 0.2 {}
+T {miller caps 0.58 pF set GBW} 560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 980 -20 0 0 {name=RZN W=1.41 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 940 -20 0 0 {name=l19 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 50 0 0 {name=CCN W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} -1000 -100 0 0 {name=RFN W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 50 0 0 {name=CCN W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1000 -100 0 0 {name=RFN W=1.41 L=71.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1040 -100 0 0 {name=l20 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -920 -100 0 0 {name=CFN W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -100 0 0 {name=CINN W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} -700 -100 0 0 {name=RFP W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -100 0 0 {name=RFP W=1.41 L=71.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -740 -100 0 0 {name=l21 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -100 0 0 {name=CFP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 -100 0 0 {name=CINP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {R_F 16.4 kohm with C_F 0.51 pF, pole near 19 MHz keeps 6 MHz flat} -1240 20 0 0 0.2 0.2 {}
+T {R_F 16.7 kohm with C_F 0.51 pF, pole near 19 MHz keeps 6 MHz flat} -1240 20 0 0 0.2 0.2 {}
 T {C_in 0.51 pF, more costs the off-state margin} -1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -160 0 0 {name=MCMS L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1540 -160 0 1 {name=l22 sig_type=std_logic lab=vdda}
