@@ -26,7 +26,11 @@ build/xschem/%.spice: xschem/%.sch
 
 # drawn cells, each written by its Magic script as CELL.gds in build/layout
 DRAWN := mixer tia
-layouts: $(DRAWN:%=build/layout/%.gds)
+layouts: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/xschem/%_op.spice)
+
+# schematic copies of the drawn cells under their own names, for benches that read device operating points
+build/xschem/%_op.spice: build/xschem/%.spice
+	sed -e 's/^\.subckt $* /.subckt $*_op /I' $< > $@
 
 .PHONY: layout-images
 layout-images: layouts

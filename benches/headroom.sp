@@ -1,6 +1,15 @@
 antsubrx headroom: smallest V_DS - V_DSsat over pairs, tails, loads, mirrors and the replica feed
 .include $ROOT/benches/application.inc
-.include $ROOT/spice/antsubrx_analog.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/lo_input.spice
+.include $ROOT/build/xschem/trim_dac.spice
+.include $ROOT/build/xschem/comparator.spice
+
+* The drawn mixer and TIA come from their schematics under their own names, because an
+* extraction renumbers the devices whose margins are read here. It adds capacitance only,
+* so the operating point is the same.
+.include $ROOT/build/xschem/mixer_op.spice
+.include $ROOT/build/xschem/tia_op.spice
 
 vdda vdda 0 {vdd}
 vref vref_supply 0 {vdd}
@@ -26,7 +35,12 @@ xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
 
-xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 clk pre_en cmp_out bb_p bb_n vdda 0 antsubrx_analog
+xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
+xlo lo_p lo_n g_p g_n vg enb 0 lo_input
+xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix 0 vdda 0 mixer_op
+xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia_op
+xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
+xcmp bb_p bb_n clk pre_en cmp_out ib_cmp vdda 0 comparator
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 
@@ -34,7 +48,7 @@ cbn bb_n 0 2p
 op
 set worst_name = none
 let worst = 10
-foreach device xana.xbias.xmn1.msky130_fd_pr__nfet_01v8 xana.xbias.xmn2.msky130_fd_pr__nfet_01v8 xana.xbias.xmn3.msky130_fd_pr__nfet_01v8 xana.xbias.xmn4.msky130_fd_pr__nfet_01v8 xana.xbias.xmn5.msky130_fd_pr__nfet_01v8 xana.xbias.xmp6.msky130_fd_pr__pfet_01v8 xana.xmix.xmpr.msky130_fd_pr__pfet_01v8 xana.xtia.xmtail.msky130_fd_pr__pfet_01v8 xana.xtia.xmsrcp.msky130_fd_pr__pfet_01v8 xana.xtia.xmsrcn.msky130_fd_pr__pfet_01v8 xana.xtia.xmctail.msky130_fd_pr__pfet_01v8 xana.xtia.xmctailr.msky130_fd_pr__pfet_01v8 xana.xtia.xminp.msky130_fd_pr__pfet_01v8_lvt xana.xtia.xminn.msky130_fd_pr__pfet_01v8_lvt xana.xtia.xmldp.msky130_fd_pr__nfet_01v8 xana.xtia.xmldn.msky130_fd_pr__nfet_01v8 xana.xtia.xmoutp.msky130_fd_pr__nfet_01v8_lvt xana.xtia.xmoutn.msky130_fd_pr__nfet_01v8_lvt xana.xtia.xmcms.msky130_fd_pr__pfet_01v8_lvt xana.xtia.xmcmr.msky130_fd_pr__pfet_01v8_lvt xana.xdac.xmu0_0.msky130_fd_pr__pfet_01v8 xana.xdac.xmu5_0.msky130_fd_pr__pfet_01v8 xana.xdac.xmcp.msky130_fd_pr__nfet_01v8 xana.xdac.xmcn.msky130_fd_pr__nfet_01v8 xana.xcmp.xmt1.msky130_fd_pr__pfet_01v8_lvt xana.xcmp.xmt2.msky130_fd_pr__pfet_01v8_lvt xana.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt xana.xcmp.xm1b.msky130_fd_pr__pfet_01v8_lvt xana.xcmp.xm2a.msky130_fd_pr__pfet_01v8_lvt xana.xcmp.xm2b.msky130_fd_pr__pfet_01v8_lvt
+foreach device xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8 xbias.xmn3.msky130_fd_pr__nfet_01v8 xbias.xmn4.msky130_fd_pr__nfet_01v8 xbias.xmn5.msky130_fd_pr__nfet_01v8 xbias.xmp6.msky130_fd_pr__pfet_01v8 xmix.xmpr.msky130_fd_pr__pfet_01v8 xtia.xmtail.msky130_fd_pr__pfet_01v8 xtia.xmsrcp.msky130_fd_pr__pfet_01v8 xtia.xmsrcn.msky130_fd_pr__pfet_01v8 xtia.xmctail.msky130_fd_pr__pfet_01v8 xtia.xmctailr.msky130_fd_pr__pfet_01v8 xtia.xminp.msky130_fd_pr__pfet_01v8_lvt xtia.xminn.msky130_fd_pr__pfet_01v8_lvt xtia.xmldp.msky130_fd_pr__nfet_01v8 xtia.xmldn.msky130_fd_pr__nfet_01v8 xtia.xmoutp.msky130_fd_pr__nfet_01v8_lvt xtia.xmoutn.msky130_fd_pr__nfet_01v8_lvt xtia.xmcms.msky130_fd_pr__pfet_01v8_lvt xtia.xmcmr.msky130_fd_pr__pfet_01v8_lvt xdac.xmu0_0.msky130_fd_pr__pfet_01v8 xdac.xmu5_0.msky130_fd_pr__pfet_01v8 xdac.xmcp.msky130_fd_pr__nfet_01v8 xdac.xmcn.msky130_fd_pr__nfet_01v8 xcmp.xmt1.msky130_fd_pr__pfet_01v8_lvt xcmp.xmt2.msky130_fd_pr__pfet_01v8_lvt xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt xcmp.xm1b.msky130_fd_pr__pfet_01v8_lvt xcmp.xm2a.msky130_fd_pr__pfet_01v8_lvt xcmp.xm2b.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
   echo "headroom $device $&margin"
   if margin lt worst
@@ -45,8 +59,8 @@ end
 let margin_mv = worst*1e3
 echo "worst device: $worst_name"
 echo "margin_mv = $&margin_mv"
-let vcm_v = v(xana.vcm)
-let vg_v = v(xana.vg)
+let vcm_v = v(vcm)
+let vg_v = v(vg)
 echo "vcm_v = $&vcm_v"
 echo "vg_v = $&vg_v"
 .endc

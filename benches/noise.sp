@@ -26,7 +26,7 @@ rrfa rfa_src rfa_in 50
 xrfbala rfa_in bala_p bala_n rf_balun
 xrfneta bala_p bala_n rfa_p rfa_n rf_network
 xiref_a vdda vref_supply iref_a iref_source
-xana rfa_p rfa_n lo_p lo_n iref_a en enb t0 t1 t2 t3 t4 t5 half 0 0 cmpa_out bba_p bba_n vdda 0 antsubrx_analog
+xana rfa_p rfa_n lo_p lo_n iref_a en enb t0 t1 t2 t3 t4 t5 half 0 0 0 cmpa_out bba_p bba_n vdda 0 antsubrx_analog
 cbap bba_p 0 2p
 cban bba_n 0 2p
 

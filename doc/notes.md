@@ -58,6 +58,21 @@ With `save` set for the transient, the following `noise` command saved nothing a
 ### DAC settling measured where the decision is taken
 The dac_settle bench measured bb 250 ns after the step, with the preamp off. Measured at the preamp output when the latch fires, half a 45% clock after a 16-code step that ends near the trip point, and referred to the input by the preamp gain, the error read 0.49 mV at tt and 1.03 mV at ss_cold against 0.5 mV, of which 0.48 mV at ss_cold was the TIA output itself (bb_error_mv) and the rest the preamp's first pole. The first preamp stage now has half the load resistance (L=120) and about twice the tail current (Rt1 L=4, 22 uA), which keeps its gain and its 0.43 V drop. The preamp's share at ss_cold fell from 0.54 to 0.20 mV; the preamp gain reads 29 to 46 over the four corners and the offset sigma 0.89 mV over 20 samples (0.85 before). The comparator draws the extra current only during calibration.
 
+### Mixer layout: generator units and MIM spacing
+Magic's device generators drew broken devices (wrong sizes and contact errors) when `units microns` was set first; the script now changes the units only after every device cell exists. The first DRC run found the vg via stack's metal3 0.6 um from the MIM (capm.2b_a and capm.11 ask for 1.2 and 1.34 um), a 0.05 um metal2 notch at the g_n crossover (m2.2) and a metal3 piece under the minimum area (m3.6); the cap moved down 1.7 um, the crossover is 0.4 um wide, and a 0.6 um pad fills the metal3.
+
+### TIA: gain at the top of the band
+With the switches on, the closed loop had only about 5 MHz (beta_IF times GBW), so the TIA input impedance was about 600 ohm and inductive at 6 MHz against a source of 700 to 950 ohm, and the R_F C_F pole sat at 10.6 MHz. Attempts, each on the gain bench at tt and ss_hot: C_F and C_in cut to 16 by 16 um (the drop from 1 to 6 MHz fell from 4.8 to 3.9 dB); Miller caps of 13 to 14 um with C_in of 40 to 80 um (about 1.5 dB, but the differential margin with the switches off fell to 29 to 42 degrees at ss_hot); no C_in at all (31.3 and 27.0 dB at tt, so C_in is not needed for the RF return); 50% more tail current (the CMFB ran out of range); a 240/0.5 input pair (23% more gm, a worse input impedance at 1 MHz). The cell keeps C_F and C_in at 0.51 pF, Miller caps of 0.58 pF and R_F of 16.7 kohm (W=1.41, a drawable width). The gain reads 32.4 and 28.7 dB at 401 and 406 MHz at tt, 29.4 and 27.1 dB at ss_hot, on the extracted TIA. The higher R_F raises the DAC step from 2.04 to 2.23 mV at tt.
+
+### TIA: output common mode
+The CMFB's degenerated split tail had a transresistance of about 75 kohm, which turned the current mismatch of MCMD against the loads and MCTAIL into output error (sigma 25.5 mV of the 33 mV spread over 20 samples). RCM is now 30 in place of 50 squares, with a 98 fF lead capacitor across it (CCM), which also restores the common-mode margin (58.5 to 71.4 degrees at ss_hot). Lower RCM alone (25 or 15 kohm) cost margin (55 and 47.5 degrees); larger sense bypass caps did not help; 15 uA CMFB tails shifted the output by -40 mV. The TIA's share fell to sigma 13.3 mV; the rest is the vcm generator in the bias cell (sigma 17.8 mV).
+
+### TIA: margin lost in the first layout
+The first extraction gave 53.0 (DM) and 51.3 (CM) degrees at ss_hot, because the routing tracks ran the whole width with the p and n nets side by side. Shorter tracks with quiet nets between them gave 55.8 and 51.9; CCM and a tighter placement 56.5 and 66.3; Miller caps of 0.58 pF and R_F 2% higher 59.9 and 71.9 degrees. Via stacks too close to the MIM plates (capm.2b_a, capm.11) moved 2 um away.
+
+### Headroom bench with drawn cells
+An extraction renumbers the devices, so the headroom bench could not read the operating points of the mixer's replica feed and the TIA once they were drawn. The bench takes those two cells from their schematics under their own names (build/xschem/CELL_op.spice, made by the build). The extraction adds capacitance only, so the operating point is unchanged.
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
