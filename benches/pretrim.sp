@@ -29,15 +29,18 @@ xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 0 0 cmp_out bb_p b
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 
+* the step is set by the truncation error up to 200 ps, as in the channel bench
+.option reltol=3e-4
+
 .control
 save v(bb_p) v(bb_n)
-tran 50p 2u 0 50p
+tran 50p 1.5u 0 200p
 let diff = v(bb_p) - v(bb_n)
-meas tran offset_avg avg diff from=1u to=2u
+meas tran offset_avg avg diff from=0.5u to=1.5u
 let offset_mv = offset_avg*1e3
 echo "offset_mv = $&offset_mv"
 let cm = (v(bb_p) + v(bb_n))/2
-meas tran cm_avg avg cm from=1u to=2u
+meas tran cm_avg avg cm from=0.5u to=1.5u
 echo "cm_v = $&cm_avg"
 .endc
 .end

@@ -73,6 +73,20 @@ The first extraction gave 53.0 (DM) and 51.3 (CM) degrees at ss_hot, because the
 ### Headroom bench with drawn cells
 An extraction renumbers the devices, so the headroom bench could not read the operating points of the mixer's replica feed and the TIA once they were drawn. The bench takes those two cells from their schematics under their own names (build/xschem/CELL_op.spice, made by the build). The extraction adds capacitance only, so the operating point is unchanged.
 
+### Wake drift after power-down
+The search ran on a moving baseline: mismatch samples read -11.4, +8.3 and -9.9 mV at the MSB decision against settled values near 0, +2.7 and +1.3 mV, and drifted back with about 2 us. A run at code 32 from power-down at tt showed the cause. vg charged about 2.9 pF (CVG and both C_LO through the gate resistors) from the 1.5 uA replica feed, so it reached 1.05 V only at 1.5 us; the replica's current flows into vcm, so vcm completed only then too. The RF pins lagged the IF nodes by up to 18 mV while the switches were still off, and the 20 and 19 pF DC blocks recharged unevenly, leaving a differential on the trap capacitor (1.3 nF) that discharged through the two sides' switches (about 2.5 us). The output followed about ten times that. A precharge pair alone, released at 1 us, still drifted, because vg and vcm were still moving.
+
+The mixer now has a precharge pair (MPC1, MPC2) that ties each RF pin to its IF node from the rise of en until the edge that sets the MSB trial, and a replica feed four times stronger at the same density (MPR W=6, MREP W=8), so vg and vcm settle within about 1.5 us. The bias cell's vcm source (MP6) went from W=10 to W=4.6, because the replica delivers about 6.7 uA (W=5.5, sized for 6 uA, gave vcm 0.432 V); vcm reads 0.408 V at tt and 0.422 V at ss_cold as before. A tail of about 2 us remains: with the LO running the RF pins settle about 9 uV apart from the IF nodes, the precharge forces them equal, and they drift back after release. With the enable just before a clock edge, post_cal_drift_mv read 0.03 to 0.08 mV at the four corners and 0.05 to 0.14 mV over the five samples at tt, and the calibrated offsets 0.03 to 1.12 mV over the samples (channel bench, extracted mixer, TIA before its final sizes). With the DC blocks swapped (19 pF on rf_p) the drift at tt read +0.006 mV against +0.071 mV, so the tail follows the sign of the block mismatch.
+
+### SAR: decision on the second trial
+The second trial is a 16-code step (32 mV) taken half a clock before its strobe. Its settling at the strobe, after the TIA fix, still read 0.49 to 0.50 mV at ss_cold on the dac_settle bench against 0.5 mV. Most of it is a slow tail rather than the loop's own settling: the virtual ground moves by the output step over the OTA's DC gain, and the trap follows it through the switches with about 2.5 us, whose current R_F turns into an output error. The SAR now holds the comparator clock for one extra cycle after the second trial is set, so that step has 725 ns; every other trial keeps half a cycle. cal_done moves from 12 to 13 cycles after en (6.0 us at the worst phase), and the channel bench's tones and windows moved 0.5 us later. The bench reads both trials and reports the worse; at ss_cold the second reads 0.41 mV and the third 0.02 mV, and the slow tail now sets the figure.
+
+### Channel run cost
+The first cut took 23.5 CPU minutes a run. With the wake settled, the run ends at 10.1 us in place of 17 us (final window and tones in its last two microseconds), and the step is set by the truncation error up to 200 ps at reltol 3e-4, which is what the deck sets. At tt on the same circuit, against 17 us at reltol 1e-4 and 50 ps: offset -0.5174 against -0.5138 mV, conversion gain 30.933 against 30.932 dB, 406 MHz 26.486 against 26.484 dB, supply current unchanged; reltol 3e-4 with 200 ps against 1e-4 with 50 ps moved the offset by 0.001 mV, the gains by 0.011 and 0.015 dB and the drift by 0.001 mV (ss_cold: gain 0.012 dB). reltol 1e-3 moved the gains by 0.04 and 0.06 dB and was not taken. A run costs about 9 to 11 CPU minutes. Two earlier beliefs did not hold: the 50 ps step came from ngspice's default cap at the output step, not from the circuit (the truncation error alone gives about 90 ps), and the logic link cost little (fixed sources in place of the SAR removed about 3% of the iterations; the Verilator route was slower, 27.4 s against 23.0 s on a 0.3 us probe, with 756 rejected steps against 66).
+
+### Pre-trim bench cost
+With the drawn cells the pre-trim bench took about 4 minutes a run, and it runs 24 times (20 samples and four corners). It now stops at 1.5 us with the mean over 0.5 to 1.5 us, at reltol 3e-4 with the step up to 200 ps, and costs about 1 CPU minute. At tt it reads 0.246 mV against 0.300 mV before (output common mode 0.4055 V in both). The offset still moves slowly after the LO starts from the operating point: a 4 us run reads 0.463 mV over 3 to 4 us. Holding the precharge for the first 0.3 us and averaging over 0.75 to 1.25 us read 0.213 mV and was not taken.
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
@@ -84,8 +98,4 @@ The rfport bench reaches its operating point only through ngspice's transient fa
 
 ## CPU time
 
-One channel run (17 us, the whole circuit with the SAR in d_cosim) took about 23.5 CPU minutes at ss_cold, and the same at ss_hot and ff_hot, after the netlist changes above. The comparator bench takes about 11 CPU seconds a sample. A whole sign-off run took 42 to 46 minutes on 8 cores (2,496 to 2,736 s for the spec check), well over the 30-minute aim, because the nine channel runs (four corners and five samples) take two rounds of the cores.
-
-## Calibration margin
-
-Over the five fixed-seed mismatch samples at tt the calibrated offset reads 1.08 to 3.80 mV (signed -3.02 to +3.80 mV) against the 4 mV limit, and the calibration time 6.00 to 6.66 us. At every corner without mismatch the final code is 32 and the offset is +1.3 to +1.6 mV. The pretrim bench, which starts from the settled operating point, reads +0.62 mV at code 32 with the half step on, so a settled search would end on code 31 with -0.4 mV. In the channel the output at the MSB decision (2.75 us after en) still sits 1.7 mV below its settled value, because the wake from power-down (DC blocks at 0 V, mismatched by 5%, recharging through the trap) has not settled within the three-cycle wait. The early decisions are biased by that amount, which takes most of the margin of the worst sample. A longer wait or a faster recharge of the RF side is the fix to try (DR2).
+The CPU figures of the final sign-off run are at the end of this page.
