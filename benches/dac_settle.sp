@@ -42,9 +42,12 @@ xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 comp_clk pre_en cm
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 
+* the step is set by the truncation error up to 200 ps, as in the channel bench
+.option reltol=3e-4
+
 .control
 save v(bb_p) v(bb_n) v(xana.xcmp.ya) v(xana.xcmp.yb)
-tran 50p 3.73u 0 50p
+tran 50p 3.73u 0 200p
 let pre = v(xana.xcmp.ya) - v(xana.xcmp.yb)
 let diff = v(bb_p) - v(bb_n)
 

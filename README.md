@@ -11,18 +11,18 @@ antsubrx is a self-calibrating sub-harmonic receive channel for the 401 to 406 M
                                                                           sar_ctrl <--------------+
 ```
 
-| Block | Source | Contents |
-|---|---|---|
-| bias | xschem/bias.sch | iref input with its power-down disconnect, vcm reference, 10 uA references |
-| mixer | xschem/mixer.sch | switch quad, diode-connected replica, gate resistors |
-| lo_input | xschem/lo_input.sch | LO coupling capacitors, 400 ohm termination, gate clamp |
-| tia | xschem/tia.sch | two-stage Miller OTA, resistive CMFB, R_F, C_F, C_in |
-| trim_dac | xschem/trim_dac.sch | 6-bit binary-weighted pfet sources, half-step element, common-mode sink |
-| comparator | xschem/comparator.sch | resistively loaded preamp, StrongARM latch, SR latch |
-| sar_ctrl | rtl/sar_ctrl.sv | calibration sequencer and SAR |
-| antsubrx | spice/antsubrx.spice, spice/antsubrx_analog.spice | channel top, with kit buffers between the logic and the analog cells, and its analog part, which the benches share |
+| Block | Source | Layout | Contents |
+|---|---|---|---|
+| bias | xschem/bias.sch | | iref input with its power-down disconnect, vcm reference, 10 uA references |
+| mixer | xschem/mixer.sch | layout/mixer.tcl | switch quad, precharge pair, diode-connected replica, gate resistors |
+| lo_input | xschem/lo_input.sch | | LO coupling capacitors, 400 ohm termination, gate clamp |
+| tia | xschem/tia.sch | layout/tia.tcl | two-stage Miller OTA, resistive CMFB, R_F, C_F, C_in |
+| trim_dac | xschem/trim_dac.sch | | 6-bit binary-weighted pfet sources, half-step element, common-mode sink |
+| comparator | xschem/comparator.sch | | resistively loaded preamp, StrongARM latch, SR latch |
+| sar_ctrl | rtl/sar_ctrl.sv | | calibration sequencer and SAR, with the precharge output |
+| antsubrx | spice/antsubrx.spice, spice/antsubrx_analog.spice | | channel top, with kit buffers between the logic and the analog cells, and its analog part, which the benches share |
 
-The application circuit (baluns, DC blocks and IF-return trap) is in benches/application.inc and is required for the figures below.
+The mixer and the TIA are drawn with the kit's device generators by Magic scripts (`make layouts`), and every bench of the channel simulates their extraction. doc/mixer_layout.png and doc/tia_layout.png are made from the layouts by scripts/layout_png.py (`make layout-images`). The application circuit (baluns, DC blocks and IF-return trap) is in benches/application.inc and is required for the figures below.
 
 ## Results
 
@@ -54,12 +54,14 @@ The trim model rows, the model's agreement and linearity, the SAR bench around t
 
 ## Use
 
-The kit (sky130A under PDK_ROOT), ngspice, xschem, Icarus, Verilator, Yosys, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool, are required. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+The kit (sky130A under PDK_ROOT), ngspice, xschem, Magic, netgen, KLayout's Python module ($PYTHON_EXE), Icarus, Verilator, Yosys, Python 3 with pip, and `signoff`, the project's sign-off tool, are required. Both commands below install the Python packages that the scripts and tests import (NumPy and pytest) through `make setup`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
-Run the channel at the typical corner:
+Run the channel at the typical corner (netlists, layouts and logic are built first):
 
-    make all && signoff sim signoff/antsubrx.toml channel --corner tt --samples 0
+    make channel
 
 Run the tests:
 
     make test
+
+The sign-off runs `signoff run` on signoff/antsubrx.toml (the channel, with the drawn cells extracted), signoff/mixer.toml and signoff/tia.toml (the drawn cells). The crossings of the locked corners are run outside CI by `make crossed` (about 80 CPU minutes); their table is in doc/notes.md.

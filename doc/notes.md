@@ -87,6 +87,9 @@ The first cut took 23.5 CPU minutes a run. With the wake settled, the run ends a
 ### Pre-trim bench cost
 With the drawn cells the pre-trim bench took about 4 minutes a run, and it runs 24 times (20 samples and four corners). It now stops at 1.5 us with the mean over 0.5 to 1.5 us, at reltol 3e-4 with the step up to 200 ps, and costs about 1 CPU minute. At tt it reads 0.246 mV against 0.300 mV before (output common mode 0.4055 V in both). The offset still moves slowly after the LO starts from the operating point: a 4 us run reads 0.463 mV over 3 to 4 us. Holding the precharge for the first 0.3 us and averaging over 0.75 to 1.25 us read 0.213 mV and was not taken.
 
+### DAC settling bench cost
+The dac_settle bench (3.73 us) took 7.5 CPU minutes a run at reltol 1e-4 with a 50 ps step. At reltol 3e-4 with the step up to 200 ps it takes 2.7 minutes, and at tt it reads 0.388 mV against 0.395 mV (third trial 0.053 against 0.055 mV, preamp gain 42.14 against 42.13).
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
