@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R2
      - The sign-off run of the first cut took 42 to 46 minutes on 8 cores and about 260 CPU minutes, because each of the nine channel runs cost about 23.5 CPU minutes. A 2-core machine would pass CI's 120-minute limit.
      - serious
-     - The wake settles at its cause (R3), so the final-offset window and the tones move earlier and the channel run ends sooner. Short benches lost time that bought no accuracy. Every change of window or step was compared at tt with the run before it.
-     - doc/notes.md, CPU time of the final .ci/run and of each bench.
+     - The wake settles at its cause (R3), so the channel run ends at 10.1 us, and the channel, pre-trim and DAC settling benches let the truncation error set the step up to 200 ps at reltol 3e-4, each compared at tt with the run before it. Not yet met: the extracted TIA doubled the cost of a channel run, and the sign-off took 36.8 minutes and about 256 CPU minutes.
+     - doc/notes.md, CPU time of the sign-off run and of each bench.
    * - R3
      - Mismatch samples drifted by up to 11 mV between the MSB decision and the settled output, with a time constant of about 2 us, and calibrated offsets reached 3.8 mV. Only the kindest enable phase and one sign of the DC-block mismatch were run.
      - serious
@@ -80,12 +80,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R4
      - The DAC settling was measured at bb with the preamp off, so the preamp's pole and a 45% clock duty were left out.
      - serious
-     - The error is taken at the preamp output at the strobe, referred to the input by the preamp gain, after a 16-code step that ends near the trip point, with the code through kit buffers and a 45% clock. The first preamp load is halved and its current doubled.
+     - The error is taken at the preamp output at the strobe, referred to the input by the preamp gain, for the second trial's 16-code step and the third trial's 8-code step, each ending near the trip point, with the code through kit buffers and a 45% clock. The first preamp load is halved and its current doubled, and the SAR gives the second trial one more cycle, because a slow tail through the trap sets what is left.
      - dac_settle bench (dac_settling row) at every corner, tests/test_dac_settle_bench.py.
    * - R5
      - The conversion gain fell from 30.8 dB at 401 MHz to 26.1 dB at 406 MHz at tt, because the TIA input impedance rises with frequency and the R_F C_F pole sat near 10 MHz.
      - serious
-     - The TIA's IF response is widened before the layout.
+     - The TIA's closed-loop bandwidth with the switches on is raised (C_F and C_in of 0.51 pF, Miller caps of 0.58 pF, R_F of 16.7 kohm) before the layout.
      - second tone at 406 MHz in the channel and gain benches, conversion_gain_406 row at every corner.
    * - R6
      - The preamp gain was claimed at every corner but judged at tt only.
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R9
      - The output common mode ranged from 0.345 to 0.468 V over corners and mismatch.
      - moderate
-     - The cause is found and fixed in the TIA, and a project row bounds the spread.
+     - The CMFB's degenerated split tail turned current mismatch into output error through about 75 kohm. The degeneration is 40% smaller with a lead capacitor across it, and rows bound the common mode to 0.3 to 0.5 V at every corner and over 20 samples.
      - pretrim bench at every corner and over its mismatch samples (output_common_mode row).
    * - R10
      - The README's two commands failed where Python had no NumPy or pytest.

@@ -26,29 +26,37 @@ The mixer and the TIA are drawn with the kit's device generators by Magic script
 
 ## Results
 
-Figures are from `signoff run signoff/antsubrx.toml` on commit 2f0f311 (.ci/run on a clean clone with an empty HOME), every one on the schematic: no cell has a layout yet. Worst is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
+Figures are from `.ci/run` on a clean clone of commit 1b36518 with an empty HOME: `signoff run` on signoff/antsubrx.toml (SIGNOFF OPEN, every failure on signoff/pending), signoff/mixer.toml and signoff/tia.toml (both SIGNOFF PASS). Every channel figure simulates the extracted mixer and TIA with the other cells as schematics, except the headroom, which reads the drawn cells' operating points from their schematics (the extraction holds capacitance only). Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
 
-| Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 27.99 dB (30.82 dB at tt) | ss_hot | met |
-| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | ss_cold | met |
-| same, 5 mismatch samples | at most 8 us | 6.66 us | tt sample 1 | met |
-| calibrated output offset | at most 4 mV | 1.58 mV | ss_cold | met |
-| same, 5 mismatch samples | at most 4 mV | 3.80 mV | tt sample 1 | met |
-| largest trim DAC step, output-referred | at most 4 mV | 2.25 mV | ss_cold | met |
-| same, 10 mismatch samples | at most 4 mV | 2.29 mV | tt sample 9 | met |
-| comparator offset sigma, 20 samples | at most 2 mV | 0.85 mV | tt | met |
-| pre-trim output offset sigma, 20 samples | reported | 1.10 mV | tt | reported |
-| phase margin, differential loop | at least 55 deg | 73.5 deg | ss_hot | met |
-| phase margin, common-mode loop | at least 55 deg | 67.7 deg | ss_hot | met |
-| enabled analog supply current | at most 0.6 mA | 0.447 mA | tt | met |
-| analog power-down current | at most 1.5 uA | 0.0053 uA | ff_hot | met |
-| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 35.3 dB | ff_hot | missed |
-| unknown SAR outputs after reset | 0 | 0 | Icarus | met |
-| IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | all | met |
-| DAC settling error 250 ns after a 16-code step | at most 0.5 mV | 0.35 mV | ss_cold | met |
-| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | met |
-| TIA input impedance at 1 MHz | at most 200 ohm | 127 ohm | ss_cold | met |
+| Figure | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.64 dB (32.71 dB at tt) | ss_hot | extracted | met |
+| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.25 dB | ss_hot | extracted | met |
+| conversion gain, extracted mixer (mixer configuration) | at least 26 dB | 29.58 dB | ss_hot | extracted | met |
+| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted | met |
+| same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted | met |
+| calibrated output offset | at most 4 mV | 0.64 mV | ss_cold | extracted | met |
+| same, 5 mismatch samples | at most 4 mV | 0.89 mV | tt sample 2 | extracted | met |
+| drift after cal_done, code held | at most 0.3 mV | 0.035 mV | ss_cold | extracted | met |
+| same, 5 mismatch samples | at most 0.3 mV | 0.037 mV | tt sample 3 | extracted | met |
+| largest trim DAC step, output-referred | at most 4 mV | 2.50 mV | ss_cold | schematic | met |
+| same, 10 mismatch samples | at most 4 mV | 2.75 mV | tt sample 2 | schematic | met |
+| comparator offset sigma, 20 samples | at most 2 mV | 0.89 mV | tt | schematic | met |
+| preamp gain | at least 20 | 29.1 | ss_hot | schematic | met |
+| pre-trim output offset sigma, 20 samples | reported | 2.06 mV | tt | extracted | reported |
+| phase margin, differential loop | at least 55 deg | 61.6 deg | ss_hot | extracted | met |
+| phase margin, common-mode loop | at least 55 deg | 73.6 deg | ff_hot | extracted | met |
+| enabled analog supply current | at most 0.6 mA | 0.448 mA | tt | extracted | met |
+| analog power-down current | at most 1.5 uA | 0.0055 uA | ff_hot | extracted | met |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 33.9 dB | ff_hot | extracted | missed |
+| unknown SAR outputs after reset | 0 | 0 | Icarus | logic | met |
+| IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | all | application circuit | met |
+| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.39 mV | tt | extracted | met |
+| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | schematic | met |
+| TIA input impedance at 1 MHz | at most 200 ohm | 183 ohm | ff_hot | extracted | met |
+| output common mode | 0.3 to 0.5 V | 0.335 V | ss_hot | extracted | met |
+| same, 20 mismatch samples | 0.3 to 0.5 V | 0.464 V | tt sample 6 | extracted | met |
+| DRC, LVS of the mixer and the TIA | zero errors, match | clean, match | | layout | met |
 
 The trim model rows, the model's agreement and linearity, the SAR bench around the model and the OpenROAD flow of the SAR are not built yet, and are listed in signoff/pending.
 

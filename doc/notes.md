@@ -101,4 +101,18 @@ The rfport bench reaches its operating point only through ngspice's transient fa
 
 ## CPU time
 
-The CPU figures of the final sign-off run are at the end of this page.
+The sign-off of commit 1b36518 (.ci/run on a clean clone, empty HOME, 8 cores) took 2,211 s of wall time (36.8 minutes) and 15,375 CPU seconds (user 15,271 s, sys 104 s), about 256 CPU minutes. Both are over the CI budget of 30 minutes and 180 CPU minutes, and on a 2-core machine the run would take about 128 minutes, over CI's 120. The table gives each bench's time over all its runs, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| channel | 9 | 162.5 |
+| noise | 4 | 34.3 |
+| pretrim | 24 | 20.3 |
+| dac | 14 | 14.6 |
+| gain (mixer configuration) | 4 | 8.9 |
+| dac_settle | 4 | 9.0 |
+| comparator | 24 | 3.2 |
+| stability (both configurations) | 8 | 2.2 |
+| powerdown, tia_zin, headroom, rfport | 13 | 0.4 |
+
+Attempts on the budget, each checked at tt against the run before it: the channel run ends at 10.1 us in place of 17 us and its step is set by the truncation error up to 200 ps at reltol 3e-4 (23.5 to about 9 CPU minutes on the schematic core); the pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute); the dac_settle bench takes the same step control (7.5 to 2.7 minutes). With the extracted TIA a channel run costs about 18 CPU minutes in place of 9 to 11 with its schematic, and that doubling takes most of what was saved. The next levers are the cause of that doubling (a run with the extracted TIA and the step statistics of each), and the noise bench, a stretch row, whose transient has not yet had the channel's step control (34 minutes).
