@@ -1,13 +1,7 @@
 """Checks of the measurements in benches/dac.sp and benches/comparator.sp on ideal stand-in cells."""
-import os
-import re
-import subprocess
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-PARAMS = '.param vdd=1.8 vddd=1.8'
+from deck_runner import figure, run
 
 # R_F of 15 kohm with a gain large enough to hold the inputs together
 TIA = '''
@@ -63,25 +57,6 @@ eout out 0 q 0 1
 rib ib vdda 100k
 .ends
 ''' % (gain / 2, offset, gain / 2, offset, decision)
-
-
-def run(bench, cells):
-    with open(os.path.join(ROOT, 'benches', bench)) as handle:
-        lines = handle.read().splitlines()
-    deck = [lines[0], PARAMS] + cells + lines[1:]
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, 'test.sp')
-        with open(path, 'w') as handle:
-            handle.write('\n'.join(deck) + '\n')
-        done = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=folder, timeout=300)
-    return done.returncode, done.stdout + done.stderr
-
-
-def figure(output, name):
-    found = re.findall(r'^%s = (\S+)' % name, output, re.M)
-    if not found:
-        raise AssertionError('no %s in the output' % name)
-    return float(found[-1])
 
 
 def expected_steps(weights, bump=(64, 0)):

@@ -2,13 +2,10 @@
 import math
 import os
 import re
-import subprocess
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-PARAMS = '.param vdd=1.8 vddd=1.8'
+import deck_runner
+from deck_runner import ROOT, figure
 
 APPLICATION = '''
 .subckt rf_balun in out_p out_n
@@ -76,22 +73,7 @@ bbn bb_n 0 v = 0.4 - v(settled) / 2
 
 
 def run(cells):
-    with open(os.path.join(ROOT, 'benches', 'dac_settle.sp')) as handle:
-        lines = [line for line in handle.read().splitlines() if not line.lower().startswith('.include')]
-    deck = [lines[0], PARAMS, APPLICATION] + cells + lines[1:]
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, 'test.sp')
-        with open(path, 'w') as handle:
-            handle.write('\n'.join(deck) + '\n')
-        done = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=folder, timeout=300)
-    return done.returncode, done.stdout + done.stderr
-
-
-def figure(output, name):
-    found = re.findall(r'^%s = (\S+)' % name, output, re.M)
-    if not found:
-        raise AssertionError('no %s in the output' % name)
-    return float(found[-1])
+    return deck_runner.run('dac_settle.sp', [APPLICATION] + cells, drop_includes=True)
 
 
 def residual_mv(step_mv, tau_out, tau_preamp, start, stop, points=501):
