@@ -99,6 +99,24 @@ The estimate from .noise with the switches frozen on reads 34.0 to 35.3 dB over 
 
 The rfport bench reaches its operating point only through ngspice's transient fallback (noted by the sign-off run). Its rf_side_ohm comes from the linear application network and does not depend on that point, but if_node_ohm does.
 
+## Crossed corners
+
+`make crossed` runs each block's shortest benches once, outside CI, at fourteen crossings of the locked corners (benches/crossed.toml): sf and fs at 1.62 V and -20 C and at 1.98 V and 85 C; ss at 1.98 V and ff at 1.62 V, each at -20 and 85 C; ss at 1.62 V and -20 C with low resistors and capacitors, ff at 1.98 V and 85 C with high ones; and the supplies apart at tt, vddd 1.62 V with vdda 1.98 V and the reverse, each at -20 and 85 C. The table is from that run on the circuits of commit 1b36518, with the mixer and the TIA extracted (the headroom from their schematics). The conversion gain (gain bench) reads at least 31.09 dB at 401 MHz (ss_cold_rc_low) and 28.10 dB at 406 MHz (ss_high_hot) against 26 dB.
+
+| Block | Figure | Worst crossing | Worst | Limit | Result |
+|---|---|---|---|---|---|
+| headroom | headroom.margin_mv | fs_hot | 79 mV | at least 50 mV | pass |
+| tia | stability.pm_dm_deg | ss_cold_rc_low | 64.8 deg | at least 55 deg | pass |
+| tia | stability.pm_cm_deg | fs_hot | 59.13 deg | at least 55 deg | pass |
+| tia | tia_zin.zin_ohm | fs_hot | 522.2 ohm | at most 200 ohm | fail at fs_hot, ff_low_hot |
+| application | rfport.rf_side_ohm | sf_cold | 53.08 ohm | at most 125 ohm | pass |
+| trim_dac | dac.step_mv | ff_hot_rc_high | 2.688 mV | at most 4 mV | pass |
+| comparator | comparator.gain | ss_cold_rc_low | 32.91  | at least 20  | pass |
+| trim_dac, tia, comparator | dac_settle.error_mv | fs_hot | 0.4861 mV | at most 0.5 mV | pass |
+| all cells | powerdown.idd_ua | ff_hot_rc_high | 0.005467 uA | at most 1.5 uA | pass |
+
+The TIA input impedance at 1 MHz reads 522 ohm at fs_hot and 247 ohm at ff_low_hot against the 200 ohm of the tia_input_impedance row, with a phase of 22 and 41 degrees, so the OTA's low-frequency gain falls there. The conversion gain at those crossings still reads 31.98 and 28.27 dB (fs_hot) and 32.53 and 28.59 dB (ff_low_hot) at 401 and 406 MHz. It is not mended yet and stands in signoff/pending. The DAC settling error reaches 0.486 mV at fs_hot against 0.5 mV. With the supplies apart every row holds.
+
 ## CPU time
 
 The sign-off of commit 1b36518 (.ci/run on a clean clone, empty HOME, 8 cores) took 2,211 s of wall time (36.8 minutes) and 15,375 CPU seconds (user 15,271 s, sys 104 s), about 256 CPU minutes. Both are over the CI budget of 30 minutes and 180 CPU minutes, and on a 2-core machine the run would take about 128 minutes, over CI's 120. The table gives each bench's time over all its runs, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
