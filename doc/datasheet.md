@@ -36,19 +36,19 @@ The trap returns the IF current made by the switches at under 60 ohm per pin fro
 | Step | Clock cycles of clk_cal |
 |---|---|
 | en synchroniser | 2 |
-| settling wait, code 32 | 3 |
-| one decision a bit, MSB first | 6 |
+| settling wait, code 32, RF pins precharged | 3 |
+| one decision a bit, MSB first, the second bit with one extra cycle | 7 |
 | final code applied, then cal_done | 1 |
 
-Each bit is set on the rising edge of clk_cal, the comparator fires on the falling edge and the decision is taken on the next rising edge. During the search `half` moves the DAC output down by half a step. It is released with the final code, which centres the residual on zero. cal_done rises 5.75 to 6.0 us after en, depending on the phase of en against the clock.
+From the rise of en until the edge that sets the MSB trial, a precharge pair in the mixer ties each RF pin to its IF node, so the DC blocks and the trap settle with the bias instead of through the switches. Each bit is set on the rising edge of clk_cal, the comparator fires on the falling edge and the decision is taken on the next rising edge. The second bit, whose trial is a 16-code step, gets one more cycle before the comparator fires. During the search `half` moves the DAC output down by half a step. It is released with the final code, which centres the residual on zero. cal_done rises 6.0 to 6.5 us after en, depending on the phase of en against the clock.
 
 ## Trim DAC
 
 | Quantity | Value |
 |---|---|
-| step, output-referred | 2 mV (2 x 66.7 nA x 15 kohm) |
-| range | -64 to +65 mV |
-| half step | 1 mV |
+| step, output-referred | 2.2 mV (2 x 66.7 nA x 16.7 kohm) |
+| range | about -70 to +71 mV |
+| half step | 1.1 mV |
 
 ## Performance
 
