@@ -44,7 +44,7 @@ With the inputs at 0.4 V the load drop of a resistively loaded lvt pair is cappe
 At the default reltol of 1e-3 code 22 read 0.6 mV off (steps of 2.72 and 1.55 mV). It is gone at reltol 1e-4, which the configuration sets.
 
 ### Channel run too slow for the sign-off run
-The first channel run at tt took 52 CPU minutes for 17 us, about 5.5 ms for each of some 340,000 time points. A 0.3 us probe with rusage showed the d_cosim link to Icarus at about 40% of the time and 20 kit buf_2 cells at about as many transistors as the analog cells. The trim pins now come from the same buffers that drive the DAC, every buffer is a buf_1, and the DAC sources are one instance a bit with m = 2^k. The kit scales the mismatch of an m instance by 1/sqrt(W L m), so a bit made this way has the same spread as 2^k separate units (dac_step_mismatch still reads 2.16 to 2.28 mV over three samples). The probe now takes 24 s, about 23 CPU minutes for a whole run. The time step is held near 50 ps by the local truncation error as well as by tmax (a run without tmax took 5,398 points for 0.3 us), so a longer tmax does not help.
+The first channel run at tt took 52 CPU minutes for 17 us, about 5.5 ms for each of some 340,000 time points. A 0.3 us probe with rusage showed the d_cosim link to Icarus at about 40% of the time and 20 kit buf_2 cells at about as many transistors as the analog cells. The trim pins now come from the same buffers that drive the DAC, every buffer is a buf_1, and the DAC sources are one instance a bit with m = 2^k. The kit scales the mismatch of an m instance by 1/sqrt(W L m), so a bit made this way has the same spread as 2^k separate units (dac_step_mismatch still reads 2.16 to 2.28 mV over three samples). The probe now takes 24 s, about 23 CPU minutes for a whole run. The share of the d_cosim link and the cause of the 50 ps step were later found to be otherwise (see Channel run cost below).
 
 ### Stability bench: vcm raised by the reference mixer
 The stability bench takes the gate level from an idle copy of the mixer, whose replica current also flowed into vcm and raised it by about 70 mV (vcm_out 0.478 V at tt). The idle copy now returns its replica current through a copy of vcm, and vcm_out reads 0.405 V at tt.
