@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # drawn cells, each written by its Magic script as CELL.gds in build/layout
 DRAWN := mixer tia
-layouts: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/xschem/%_op.spice)
+layouts: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/pex/%.spice) $(DRAWN:%=build/xschem/%_op.spice)
 
 # schematic copies of the drawn cells under their own names, for benches that read device operating points
 build/xschem/%_op.spice: build/xschem/%.spice
@@ -40,6 +40,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout $@ (see build/layout/$*.log)"; exit 1; }
+
+# the drawn cells' netlists for simulation, fingers merged (scripts/extract.tcl)
+build/pex/%.spice: build/layout/%.gds scripts/extract.tcl
+	@mkdir -p build/pex
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/extract.tcl > $*.log 2>&1 < /dev/null
+	@grep -qE '^\.subckt $*( |$$)' $@ || { echo "no subcircuit $* in $@ (see build/pex/$*.log)"; exit 1; }
 
 # crossings of the locked corners, outside CI; the table lands in build/crossed/spec
 CROSSED_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_cold_rc_low,ff_hot_rc_high,logic_low_cold,logic_low_hot,logic_high_cold,logic_high_hot

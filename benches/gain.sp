@@ -43,9 +43,13 @@ xcmp bb_p bb_n 0 0 cmp_out ib_cmp vdda 0 comparator
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 
+* the step is set by the truncation error up to 100 ps at reltol 3e-4; against 50 ps at reltol 1e-4
+* the gain moved by less than 0.02 dB at tt (doc/notes.md)
+.option reltol=3e-4
+
 .control
 save v(bb_p) v(bb_n)
-tran 50p 3u 0 50p
+tran 50p 3u 0 100p
 let diff = v(bb_p) - v(bb_n)
 
 * each tone by its own Fourier integral over two whole periods of both IFs

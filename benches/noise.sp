@@ -48,6 +48,10 @@ xcmp bb_p bb_n 0 0 cmp_out ib_cmp vdda 0 comparator
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 
+* the step is set by the truncation error up to 100 ps at reltol 3e-4; against 50 ps at reltol 1e-4
+* the gain moved by less than 0.02 dB at tt (doc/notes.md)
+.option reltol=3e-4
+
 .control
 noise v(bb_p,bb_n) vrf dec 1 1meg 1meg
 setplot noise1
@@ -56,7 +60,7 @@ let output_nv = onoise_spectrum*1e9
 echo "output_nv = $&output_nv"
 
 save v(bba_p) v(bba_n)
-tran 50p 2u 0 50p
+tran 50p 2u 0 100p
 let diff = v(bba_p) - v(bba_n)
 let cosine = diff * cos(2*pi*1e6*time)
 let sine = diff * sin(2*pi*1e6*time)

@@ -10,6 +10,10 @@ xiref vdda vref_supply iref iref_source
 xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
 xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
 
+* the mixer's replica current sets vcm, as in the channel; this copy's switches have both ends
+* on vcm and its gates on its own vg, so they carry no current and leave if_p and if_n alone
+xmix vcm vcm vcm vcm vg vg vg vcm ib_mix 0 vdda 0 mixer
+
 * loads: pads, the comparator with its preamp on, the trim DAC at mid-scale
 cbb_p bb_p 0 2p
 cbb_n bb_n 0 2p
@@ -30,7 +34,10 @@ iin_p 0 if_p dc 0 ac 0.5
 iin_n 0 if_n dc 0 ac -0.5
 
 .control
-save v(if_p) v(if_n) v(bb_p) v(bb_n)
+save v(if_p) v(if_n) v(bb_p) v(bb_n) v(vcm)
+op
+let vcm_dc = v(vcm)
+echo "vcm_v = $&vcm_dc"
 ac lin 1 1meg 1meg
 let zin = v(if_p) - v(if_n)
 let zin_mag = mag(zin)

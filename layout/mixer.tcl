@@ -53,9 +53,11 @@ proc stack {x y} {
     via via2 $x $y
 }
 
+# each port label is a port, numbered in the order drawn
 proc pin {name layer x y} {
-    box values $x $y $x $y
+    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $name c $layer
+    port make
 }
 
 # floor plan, x = 0 is the axis of the quad

@@ -1,0 +1,23 @@
+# Extraction of a drawn cell for simulation: Magic's devices and every wiring capacitance
+# (cthresh 0), with the fingers of each device merged into one instance with M, as the
+# schematic draws it. The sign-off compares this netlist with the schematic and with its own
+# extraction's capacitance. Parallel fingers merged are the same circuit; a simulation then
+# evaluates about a quarter of the transistor models (the TIA's 125 fingers become 25).
+# Run from build/pex with CELL set: magic -dnull -noconsole -rcfile SKY130A_MAGICRC extract.tcl
+set cell $env(CELL)
+gds read ../layout/$cell.gds
+# the GDS holds the generators' subcells; flatten under the cell's own name
+cellname rename $cell ${cell}_drawn
+load ${cell}_drawn
+select top cell
+flatten $cell
+load $cell
+extract do local
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge conservative
+ext2spice -o $cell.spice
+quit -noprompt
