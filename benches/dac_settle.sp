@@ -64,7 +64,7 @@ meas tran bb_half avg diff from=3.720u to=3.725u
 
 let step_mv = (bb_settled - bb_before) * 1e3
 let preamp_gain = (y_half - y_settled) / (bb_half - bb_settled)
-if abs(step_mv) lt 16
+if abs(step_mv) lt 8
   echo "error: the 16-code step moved the output by only $&step_mv mV"
   quit 1
 end

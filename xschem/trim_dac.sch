@@ -18,12 +18,12 @@ C {ipin.sym} -400 -800 0 0 {name=p11 lab=en}
 C {ipin.sym} -400 -760 0 0 {name=p12 lab=enb}
 C {iopin.sym} -400 -720 0 0 {name=p13 lab=vdda}
 C {iopin.sym} -400 -680 0 0 {name=p14 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mref L=15 W=1 nf=1 mult=150 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mref L=15 W=1 nf=1 mult=300 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdda}
-T {150 units give ib/150, one draw for all only scales the step} 40 -566 0 0 0.2 0.2 {}
+T {300 units give ib/300, one draw for all only scales the step} 40 -566 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=Moff L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=en}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=src0}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=vdda}
-T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 -166 0 0 0.2 0.2 {}
+T {33.3 nA unit in m copies per bit, 1/15 for 2% unit sigma, saturated down to 1.2 V} 40 -166 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -50 0 0 {name=Msp0 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -80 0 1 {name=l13 lab=src0}
 C {lab_pin.sym} -420 -50 0 0 {name=l14 lab=t0}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l31 lab=vdda}
 C {lab_pin.sym} -20 200 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=src1}
 C {lab_pin.sym} 20 200 0 1 {name=l34 lab=vdda}
-T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 234 0 0 0.2 0.2 {}
+T {33.3 nA unit in m copies per bit, 1/15 for 2% unit sigma, saturated down to 1.2 V} 40 234 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 350 0 0 {name=Msp1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 320 0 1 {name=l39 lab=src1}
 C {lab_pin.sym} -420 350 0 0 {name=l40 lab=t1}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=src2}
 C {lab_pin.sym} 20 600 0 1 {name=l60 lab=vdda}
-T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 634 0 0 0.2 0.2 {}
+T {33.3 nA unit in m copies per bit, 1/15 for 2% unit sigma, saturated down to 1.2 V} 40 634 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 750 0 0 {name=Msp2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 720 0 1 {name=l73 lab=src2}
 C {lab_pin.sym} -420 750 0 0 {name=l74 lab=t2}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l91 lab=vdda}
 C {lab_pin.sym} -20 1000 0 0 {name=l92 lab=ib}
 C {lab_pin.sym} 20 1030 0 1 {name=l93 lab=src3}
 C {lab_pin.sym} 20 1000 0 1 {name=l94 lab=vdda}
-T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 1034 0 0 0.2 0.2 {}
+T {33.3 nA unit in m copies per bit, 1/15 for 2% unit sigma, saturated down to 1.2 V} 40 1034 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1150 0 0 {name=Msp3 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1120 0 1 {name=l123 lab=src3}
 C {lab_pin.sym} -420 1150 0 0 {name=l124 lab=t3}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l141 lab=vdda}
 C {lab_pin.sym} -20 1400 0 0 {name=l142 lab=ib}
 C {lab_pin.sym} 20 1430 0 1 {name=l143 lab=src4}
 C {lab_pin.sym} 20 1400 0 1 {name=l144 lab=vdda}
-T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 1434 0 0 0.2 0.2 {}
+T {33.3 nA unit in m copies per bit, 1/15 for 2% unit sigma, saturated down to 1.2 V} 40 1434 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1550 0 0 {name=Msp4 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1520 0 1 {name=l205 lab=src4}
 C {lab_pin.sym} -420 1550 0 0 {name=l206 lab=t4}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 20 1770 0 1 {name=l223 lab=vdda}
 C {lab_pin.sym} -20 1800 0 0 {name=l224 lab=ib}
 C {lab_pin.sym} 20 1830 0 1 {name=l225 lab=src5}
 C {lab_pin.sym} 20 1800 0 1 {name=l226 lab=vdda}
-T {66.7 nA unit in m copies per bit, 1/15 for 1.5% unit sigma, saturated down to 1.2 V} 40 1834 0 0 0.2 0.2 {}
+T {33.3 nA unit in m copies per bit, 1/15 for 2% unit sigma, saturated down to 1.2 V} 40 1834 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1950 0 0 {name=Msp5 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1920 0 1 {name=l351 lab=src5}
 C {lab_pin.sym} -420 1950 0 0 {name=l352 lab=t5}
