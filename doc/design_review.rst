@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R2
      - The sign-off run of the first cut took 42 to 46 minutes on 8 cores and about 260 CPU minutes, because each of the nine channel runs cost about 23.5 CPU minutes. A 2-core machine would pass CI's 120-minute limit.
      - serious
-     - The wake settles at its cause (R3), so the channel run ends at 10.1 us, and the channel, pre-trim and DAC settling benches let the truncation error set the step up to 200 ps at reltol 3e-4, each compared at tt with the run before it. Not yet met: the extracted TIA doubled the cost of a channel run, and the sign-off took 36.8 minutes and about 256 CPU minutes.
+     - The wake settles at its cause (R3), so the channel run ends at 10.1 us. The channel, pre-trim, DAC settling, noise and gain benches let the truncation error set the step up to 100 or 200 ps, each compared at tt with the run before it. The drawn cells are simulated from an extraction with each device's fingers merged, which halved a channel run. The sign-off took 20.0 minutes and about 122 CPU minutes.
      - doc/notes.md, CPU time of the sign-off run and of each bench.
    * - R3
      - Mismatch samples drifted by up to 11 mV between the MSB decision and the settled output, with a time constant of about 2 us, and calibrated offsets reached 3.8 mV. Only the kindest enable phase and one sign of the DC-block mismatch were run.
@@ -112,3 +112,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - make channel and make test each run the set-up target, which installs the Python packages.
      - both commands in a bare virtual environment.
+   * - R11
+     - With the mismatch draws of the merged extraction, one sample calibrated to 3.04 mV. Its comparator offset was -1.93 mV (2.2 sigma), and the 2.2 mV DAC step added up to 1.1 mV of residual.
+     - moderate
+     - The trim DAC step is halved to 1.1 mV, which leaves a range of about 35 mV each way, 25 sigma of the pre-trim offset. A longer preamp pair was tried and cost the TIA's differential margin.
+     - channel bench over the five mismatch samples (calibrated_offset_mismatch row), dac and dac_settle benches at every corner.

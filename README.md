@@ -22,40 +22,40 @@ antsubrx is a self-calibrating sub-harmonic receive channel for the 401 to 406 M
 | sar_ctrl | rtl/sar_ctrl.sv | | calibration sequencer and SAR, with the precharge output |
 | antsubrx | spice/antsubrx.spice, spice/antsubrx_analog.spice | | channel top, with kit buffers between the logic and the analog cells, and its analog part, which the benches share |
 
-The mixer and the TIA are drawn with the kit's device generators by Magic scripts (`make layouts`), and every bench of the channel simulates their extraction. doc/mixer_layout.png and doc/tia_layout.png are made from the layouts by scripts/layout_png.py (`make layout-images`). The application circuit (baluns, DC blocks and IF-return trap) is in benches/application.inc and is required for the figures below.
+The mixer and the TIA are drawn with the kit's device generators by Magic scripts (`make layouts`), and every bench of the channel simulates their extraction. That netlist is written by scripts/extract.tcl: Magic's devices and every wiring capacitance, with the parallel fingers of each device merged into one instance, which halves the cost of a channel run; the sign-off matches it against the schematic and against the capacitance of its own extraction. doc/mixer_layout.png and doc/tia_layout.png are made from the layouts by scripts/layout_png.py (`make layout-images`). The application circuit (baluns, DC blocks and IF-return trap) is in benches/application.inc and is required for the figures below.
 
 ## Results
 
-Figures are from `.ci/run` on a clean clone of commit 1b36518 with an empty HOME: `signoff run` on signoff/antsubrx.toml (SIGNOFF OPEN, every failure on signoff/pending), signoff/mixer.toml and signoff/tia.toml (both SIGNOFF PASS). Every channel figure simulates the extracted mixer and TIA with the other cells as schematics, except the headroom, which reads the drawn cells' operating points from their schematics (the extraction holds capacitance only). Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
+Figures are from `.ci/run` on a clean clone of commit 0c9d2b8 with an empty HOME: `signoff run` on signoff/antsubrx.toml (SIGNOFF OPEN, every failure on signoff/pending), signoff/mixer.toml and signoff/tia.toml (both SIGNOFF PASS). Every channel figure simulates the extracted mixer and TIA with the other cells as schematics, except the headroom, which reads the drawn cells' operating points from their schematics (the extraction holds capacitance only). Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
 
 | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.64 dB (32.71 dB at tt) | ss_hot | extracted | met |
-| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.25 dB | ss_hot | extracted | met |
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.62 dB (32.69 dB at tt) | ss_hot | extracted | met |
+| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.24 dB | ss_hot | extracted | met |
 | conversion gain, extracted mixer (mixer configuration) | at least 26 dB | 29.58 dB | ss_hot | extracted | met |
 | enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted | met |
 | same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted | met |
-| calibrated output offset | at most 4 mV | 0.64 mV | ss_cold | extracted | met |
-| same, 5 mismatch samples | at most 4 mV | 0.89 mV | tt sample 2 | extracted | met |
-| drift after cal_done, code held | at most 0.3 mV | 0.035 mV | ss_cold | extracted | met |
-| same, 5 mismatch samples | at most 0.3 mV | 0.037 mV | tt sample 3 | extracted | met |
-| largest trim DAC step, output-referred | at most 4 mV | 2.50 mV | ss_cold | schematic | met |
-| same, 10 mismatch samples | at most 4 mV | 2.75 mV | tt sample 2 | schematic | met |
+| calibrated output offset | at most 4 mV | 0.90 mV | ss_cold | extracted | met |
+| same, 5 mismatch samples | at most 4 mV | 2.17 mV | tt sample 5 | extracted | met |
+| drift after cal_done, code held | at most 0.3 mV | 0.024 mV | ss_cold | extracted | met |
+| same, 5 mismatch samples | at most 0.3 mV | 0.056 mV | tt sample 1 | extracted | met |
+| largest trim DAC step, output-referred | at most 4 mV | 1.25 mV | ss_cold | schematic | met |
+| same, 10 mismatch samples | at most 4 mV | 1.44 mV | tt sample 6 | schematic | met |
 | comparator offset sigma, 20 samples | at most 2 mV | 0.89 mV | tt | schematic | met |
 | preamp gain | at least 20 | 29.1 | ss_hot | schematic | met |
-| pre-trim output offset sigma, 20 samples | reported | 2.06 mV | tt | extracted | reported |
-| phase margin, differential loop | at least 55 deg | 61.6 deg | ss_hot | extracted | met |
-| phase margin, common-mode loop | at least 55 deg | 73.6 deg | ff_hot | extracted | met |
-| enabled analog supply current | at most 0.6 mA | 0.448 mA | tt | extracted | met |
+| pre-trim output offset sigma, 20 samples | reported | 1.38 mV | tt | extracted | reported |
+| phase margin, differential loop | at least 55 deg | 61.7 deg | ss_hot | extracted | met |
+| phase margin, common-mode loop | at least 55 deg | 73.3 deg | ff_hot | extracted | met |
+| enabled analog supply current | at most 0.6 mA | 0.445 mA | tt | extracted | met |
 | analog power-down current | at most 1.5 uA | 0.0055 uA | ff_hot | extracted | met |
-| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 33.9 dB | ff_hot | extracted | missed |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 34.0 dB | ff_hot | extracted | missed |
 | unknown SAR outputs after reset | 0 | 0 | Icarus | logic | met |
 | IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | all | application circuit | met |
-| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.39 mV | tt | extracted | met |
+| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.27 mV | ss_cold | extracted | met |
 | headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | schematic | met |
-| TIA input impedance at 1 MHz | at most 200 ohm | 183 ohm | ff_hot | extracted | met |
+| TIA input impedance at 1 MHz | at most 200 ohm | 134 ohm | ss_cold | extracted | met |
 | output common mode | 0.3 to 0.5 V | 0.335 V | ss_hot | extracted | met |
-| same, 20 mismatch samples | 0.3 to 0.5 V | 0.464 V | tt sample 6 | extracted | met |
+| same, 20 mismatch samples | 0.3 to 0.5 V | 0.478 V | tt sample 2 | extracted | met |
 | DRC, LVS of the mixer and the TIA | zero errors, match | clean, match | | layout | met |
 
 The trim model rows, the model's agreement and linearity, the SAR bench around the model and the OpenROAD flow of the SAR are not built yet, and are listed in signoff/pending.
@@ -72,4 +72,4 @@ Run the tests:
 
     make test
 
-The sign-off runs `signoff run` on signoff/antsubrx.toml (the channel, with the drawn cells extracted), signoff/mixer.toml and signoff/tia.toml (the drawn cells). The crossings of the locked corners are run outside CI by `make crossed` (about 80 CPU minutes); their table is in doc/notes.md.
+The sign-off runs `signoff run` on signoff/antsubrx.toml (the channel, with the drawn cells extracted), signoff/mixer.toml and signoff/tia.toml (the drawn cells). The crossings of the locked corners are run outside CI by `make crossed` (about 46 CPU minutes); their table is in doc/notes.md.

@@ -46,9 +46,11 @@ From the rise of en until the edge that sets the MSB trial, a precharge pair in 
 
 | Quantity | Value |
 |---|---|
-| step, output-referred | 2.2 mV (2 x 66.7 nA x 16.7 kohm) |
-| range | about -70 to +71 mV |
-| half step | 1.1 mV |
+| step, output-referred | 1.1 mV (2 x 33.3 nA x 16.7 kohm) |
+| range | about -35 to +36 mV |
+| half step | 0.56 mV |
+
+The range covers about 25 sigma of the pre-trim offset each way (1.4 mV over 20 samples at tt), and the comparator's own offset (0.9 mV sigma) is what the calibration leaves.
 
 ## Performance
 

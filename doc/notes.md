@@ -90,6 +90,26 @@ With the drawn cells the pre-trim bench took about 4 minutes a run, and it runs 
 ### DAC settling bench cost
 The dac_settle bench (3.73 us) took 7.5 CPU minutes a run at reltol 1e-4 with a 50 ps step. At reltol 3e-4 with the step up to 200 ps it takes 2.7 minutes, and at tt it reads 0.388 mV against 0.395 mV (third trial 0.053 against 0.055 mV, preamp gain 42.14 against 42.13).
 
+### Extracted TIA: every finger a device
+With Magic's extraction as the sign-off writes it, a channel run cost about 18 CPU minutes against 9 to 11 with the TIA's schematic. A 2 us probe of the channel at tt took 139 s against 71 s with the same 15,676 time points, so the cost was in the device models, not in the step: the extraction gives the TIA's 24 transistors as 125 fingers, and the channel evaluated 239 transistor models in place of 129. scripts/extract.tcl now extracts each drawn cell with Magic from its GDS, flattened, with every wiring capacitance (cthresh 0), and merges the parallel fingers of each device into one instance with M (ext2spice merge conservative); the TIA has 25 transistors and 188 capacitors, the mixer 9 transistors. The sign-off takes it as each drawn cell's `extracted` netlist, and its pex check matches it against the schematic and against the capacitance of its own extraction (both cells pass). A merged device carries one finger's drain and source areas for all its fingers, so a row whose end fingers have larger areas loses a little junction capacitance. Channel bench at tt, merged against Magic's full extraction: offset 0.60245 against 0.60225 mV, conversion gain 32.707 against 32.708 dB at 401 MHz and 28.927 against 28.928 dB at 406 MHz, drift 0.0073 against 0.0077 mV, supply current 0.44752 mA in both; 9.0 against 14.8 minutes. The mixer's script labelled its ports without making them ports, so Magic's netlist of the cell had none; each pin is now a port on a 0.1 um label box.
+
+### Channel step at reltol 5e-4
+At tt with the merged extraction, against reltol 3e-4 (both with the step up to 200 ps): reltol 5e-4 took 91,868 time points against 112,003, and read an offset of 0.60213 against 0.60245 mV, gains of 32.690 and 28.909 against 32.707 and 28.927 dB and a drift of 0.0073 mV in both. reltol 1e-3 took 70,491 points but moved the gains by 0.060 and 0.069 dB (offset 0.60063 mV), most of the 0.1 dB allowed, and was not taken. The deck sets 5e-4.
+
+### Noise and gain bench step
+Both benches ran their transients at reltol 1e-4 with a 50 ps step (noise 3.9 minutes, gain 2.0 minutes a run at tt, alone). With the step up to 200 ps at reltol 3e-4, as in the channel, the gains moved by 0.10 dB (noise bench, 32.641 against 32.742 dB) and 0.11 dB (gain bench, 32.522 against 32.635 dB), and this was not taken; reltol 1e-4 with 200 ps moved them by 0.05 and 0.06 dB. Up to 100 ps at reltol 3e-4 they read 32.724 dB (noise figure 33.243 against 33.226 dB) and 32.618 and 29.175 against 32.635 and 29.195 dB, in 1.7 and 1.0 minutes; the decks set that.
+
+### TIA input impedance bench without the replica current
+The tia_input_impedance row failed at two crossings, 522 ohm at fs_hot and 247 ohm at ff_low_hot, with the input pair close to triode (V_DS 0.18 V against V_DSsat 0.15 V at fs_hot). The cause was the bench, not the TIA: tia_zin had the bias cell without the mixer, and since the vcm source was cut to W=4.6 for the stronger replica feed (wake drift, above), vcm needs the replica's current; it read 0.19 V in place of 0.41 V. The bench now has a mixer whose switches have both ends on vcm and whose gates sit on its own vg, so its replica current reaches vcm as in the channel and nothing else loads if_p or if_n. vcm reads 0.408 V at tt, and the input impedance 118 ohm at tt, 140 ohm at fs_hot and 145 ohm at ff_low_hot, with the extracted TIA.
+
+### Merged devices drew one finger's mismatch
+The first sign-off run with the merged extraction (commit b0041e8) failed post_cal_drift_mismatch: 0.533 mV at tt sample 3 against 0.3 mV, with that sample's code at 36 and the calibrated offsets of the five samples at 0.007 to 1.45 mV; the pre-trim offset sigma read 4.68 mV over 20 samples against 2.06 mV in the run before. The kit's models draw mismatch with a sigma over sqrt(l w mult), and ngspice's M on an instance does not set mult, so a merged device of twelve fingers drew the mismatch of one finger, about 3.5 times too much. scripts/extract.tcl now writes mult = M on every merged transistor. The pre-trim offset sigma then reads 1.40 mV over 20 samples at tt, and the output common mode 0.375 to 0.478 V (limit 0.3 to 0.5 V).
+
+### Calibrated offset of a mismatch sample
+With the merged extraction and its mult fix (commit afd33de), the calibrated offsets of the five samples read 2.47, 0.35, 1.05, 1.15 and 3.04 mV, against an aim of 3 mV for the worst sample. The preamp output was read at each strobe of samples 1, 3 and 5 (a run of 6.2 us saving the preamp outputs, outside CI). In sample 5 it reads -19.6 mV at a baseband of 1.48 mV (code 32) and +98.3 mV at 4.23 mV (code 33), so the preamp gain there is 42.8 and its input offset -1.93 mV, 2.2 sigma of the comparator bench's 0.89 mV; samples 1 and 3 give -1.49 and -0.75 mV. The search itself was right: after the precharge release the baseband settled within 0.15 us, and every decision agrees with that offset. With a 2.2 mV step, the residual adds up to 1.1 mV to the comparator's offset, and sample 5 landed near the top of that.
+
+Two attempts, each at the four corners and over 20 comparator samples: a preamp pair of L=6 (600 um2 a device) read a comparator sigma of 0.78 mV, so the load resistors and the latch make up about 0.64 mV of it, while the differential phase margin fell to 53.6 degrees and the preamp gain to 23.7 at ss_hot (limits 55 and 20); it was not taken. The trim DAC step was then halved: the reference has 300 units in place of 150, so a unit is 33.3 nA and the step 1.1 mV, and the residual adds at most 0.56 mV. The range is about -35 to +36 mV, 25 sigma of the pre-trim offset each way. In the sign-off run of commit 0c9d2b8 the five samples read 1.92, 0.07, 1.27, 0.38 and 2.17 mV and the corners 0.28 to 0.90 mV, the largest DAC step 1.25 mV (1.44 mV over ten samples), and the DAC settling error 0.27 mV at ss_cold in place of 0.39 mV. The dac_settle bench's check that its 16-code step is real now asks for 8 mV in place of 16 mV, about half of that step at the new size.
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
@@ -101,36 +121,38 @@ The rfport bench reaches its operating point only through ngspice's transient fa
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches once, outside CI, at fourteen crossings of the locked corners (benches/crossed.toml): sf and fs at 1.62 V and -20 C and at 1.98 V and 85 C; ss at 1.98 V and ff at 1.62 V, each at -20 and 85 C; ss at 1.62 V and -20 C with low resistors and capacitors, ff at 1.98 V and 85 C with high ones; and the supplies apart at tt, vddd 1.62 V with vdda 1.98 V and the reverse, each at -20 and 85 C. The table is from that run on the circuits of commit 1b36518, with the mixer and the TIA extracted (the headroom from their schematics). The conversion gain (gain bench) reads at least 31.09 dB at 401 MHz (ss_cold_rc_low) and 28.10 dB at 406 MHz (ss_high_hot) against 26 dB.
+`make crossed` runs each block's shortest benches once, outside CI, at fourteen crossings of the locked corners (benches/crossed.toml): sf and fs at 1.62 V and -20 C and at 1.98 V and 85 C; ss at 1.98 V and ff at 1.62 V, each at -20 and 85 C; ss at 1.62 V and -20 C with low resistors and capacitors, ff at 1.98 V and 85 C with high ones; and the supplies apart at tt, vddd 1.62 V with vdda 1.98 V and the reverse, each at -20 and 85 C. The table is from that run on commit 0c9d2b8, with the mixer and the TIA extracted by scripts/extract.tcl (the headroom from their schematics); it took 6.4 minutes on eight cores and 46.4 CPU minutes. The conversion gain (gain bench) reads at least 31.07 dB at 401 MHz (ss_cold_rc_low) and 28.09 dB at 406 MHz (ss_high_hot) against 26 dB.
 
 | Block | Figure | Worst crossing | Worst | Limit | Result |
 |---|---|---|---|---|---|
 | headroom | headroom.margin_mv | fs_hot | 79 mV | at least 50 mV | pass |
-| tia | stability.pm_dm_deg | ss_cold_rc_low | 64.8 deg | at least 55 deg | pass |
-| tia | stability.pm_cm_deg | fs_hot | 59.13 deg | at least 55 deg | pass |
-| tia | tia_zin.zin_ohm | fs_hot | 522.2 ohm | at most 200 ohm | fail at fs_hot, ff_low_hot |
+| tia | stability.pm_dm_deg | ss_cold_rc_low | 64.7 deg | at least 55 deg | pass |
+| tia | stability.pm_cm_deg | fs_hot | 59.10 deg | at least 55 deg | pass |
+| tia | tia_zin.zin_ohm | ff_hot_rc_high | 167.9 ohm | at most 200 ohm | pass |
 | application | rfport.rf_side_ohm | sf_cold | 53.08 ohm | at most 125 ohm | pass |
-| trim_dac | dac.step_mv | ff_hot_rc_high | 2.688 mV | at most 4 mV | pass |
+| trim_dac | dac.step_mv | ff_hot_rc_high | 1.346 mV | at most 4 mV | pass |
 | comparator | comparator.gain | ss_cold_rc_low | 32.91  | at least 20  | pass |
-| trim_dac, tia, comparator | dac_settle.error_mv | fs_hot | 0.4861 mV | at most 0.5 mV | pass |
-| all cells | powerdown.idd_ua | ff_hot_rc_high | 0.005467 uA | at most 1.5 uA | pass |
+| trim_dac, tia, comparator | dac_settle.error_mv | fs_cold | 0.302 mV | at most 0.5 mV | pass |
+| all cells | powerdown.idd_ua | ff_hot_rc_high | 0.0055 uA | at most 1.5 uA | pass |
+| mixer, tia | gain.conv_gain_db | ss_cold_rc_low | 31.07 dB | at least 26 dB | pass |
+| mixer, tia | gain.conv_gain_406_db | ss_high_hot | 28.09 dB | at least 26 dB | pass |
 
-The TIA input impedance at 1 MHz reads 522 ohm at fs_hot and 247 ohm at ff_low_hot against the 200 ohm of the tia_input_impedance row, with a phase of 22 and 41 degrees, so the OTA's low-frequency gain falls there. The conversion gain at those crossings still reads 31.98 and 28.27 dB (fs_hot) and 32.53 and 28.59 dB (ff_low_hot) at 401 and 406 MHz. It is not mended yet and stands in signoff/pending. The DAC settling error reaches 0.486 mV at fs_hot against 0.5 mV. With the supplies apart every row holds.
+Every row holds at every crossing, with the supplies apart too. Two earlier runs of this table failed or came close. On commit 1b36518 the TIA input impedance read 522 ohm at fs_hot and 247 ohm at ff_low_hot, which was the bench's vcm (TIA input impedance bench, above). On commit b0041e8, with the 2.2 mV DAC step, the DAC settling error reached 0.486 mV at fs_hot against 0.5 mV.
 
 ## CPU time
 
-The sign-off of commit 1b36518 (.ci/run on a clean clone, empty HOME, 8 cores) took 2,211 s of wall time (36.8 minutes) and 15,375 CPU seconds (user 15,271 s, sys 104 s), about 256 CPU minutes. Both are over the CI budget of 30 minutes and 180 CPU minutes, and on a 2-core machine the run would take about 128 minutes, over CI's 120. The table gives each bench's time over all its runs, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
+The sign-off of commit 0c9d2b8 (.ci/run on a clean clone, empty HOME, 8 cores) took 1,197 s of wall time (20.0 minutes) and 7,295 CPU seconds (user 7,213 s, sys 82 s), about 122 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes; on a 2-core machine it would take a little over an hour. The two runs before it, on commits b0041e8 and afd33de, took 17.1 and 18.1 minutes and 109 and 112 CPU minutes. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| channel | 9 | 162.5 |
-| noise | 4 | 34.3 |
-| pretrim | 24 | 20.3 |
-| dac | 14 | 14.6 |
-| gain (mixer configuration) | 4 | 8.9 |
-| dac_settle | 4 | 9.0 |
-| comparator | 24 | 3.2 |
-| stability (both configurations) | 8 | 2.2 |
-| powerdown, tia_zin, headroom, rfport | 13 | 0.4 |
+| channel | 9 | 84.9 |
+| pretrim | 24 | 10.7 |
+| noise | 4 | 9.6 |
+| dac_settle | 4 | 5.6 |
+| gain (mixer configuration) | 4 | 4.3 |
+| comparator | 24 | 3.8 |
+| dac | 14 | 3.0 |
+| stability (both configurations) | 8 | 0.6 |
+| powerdown, tia_zin, headroom, rfport | 13 | 0.3 |
 
-Attempts on the budget, each checked at tt against the run before it: the channel run ends at 10.1 us in place of 17 us and its step is set by the truncation error up to 200 ps at reltol 3e-4 (23.5 to about 9 CPU minutes on the schematic core); the pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute); the dac_settle bench takes the same step control (7.5 to 2.7 minutes). With the extracted TIA a channel run costs about 18 CPU minutes in place of 9 to 11 with its schematic, and that doubling takes most of what was saved. The next levers are the cause of that doubling (a run with the extracted TIA and the step statistics of each), and the noise bench, a stretch row, whose transient has not yet had the channel's step control (34 minutes).
+The run before these, on commit 1b36518, took 36.8 minutes and about 256 CPU minutes, 162.5 of them in the channel. Each change was checked at tt against the run before it. The channel run ends at 10.1 us in place of 17 us, with the step set by the truncation error up to 200 ps (23.5 to about 9 CPU minutes on the schematic core). The drawn cells are simulated from scripts/extract.tcl with their fingers merged (a channel run from 14.8 to 9.0 minutes at tt, alone), and the channel deck sets reltol 5e-4 (18% fewer steps). The pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute), the dac_settle bench takes it too (7.5 to 2.7 minutes), and the noise and gain benches take a step up to 100 ps at reltol 3e-4 (3.9 to 1.7 and 2.0 to 1.0 minutes a run).
