@@ -1,15 +1,11 @@
-# Extraction of a drawn cell for simulation: Magic's devices and every wiring capacitance
-# (cthresh 0), with the fingers of each device merged into one instance with M, as the
-# schematic draws it. The sign-off compares this netlist with the schematic and with its own
-# extraction's capacitance. Parallel fingers merged are the same circuit; a simulation then
-# evaluates about a quarter of the transistor models (the TIA's 125 fingers become 25).
-# Run from build/pex with CELL set: magic -dnull -noconsole -rcfile SKY130A_MAGICRC extract.tcl
+# each device's fingers merged into one instance with M, so that a simulation evaluates the
+# TIA's 25 devices rather than its 125 fingers; the sign-off matches this netlist against the
+# schematic and against the capacitance of its own extraction
 set cell $env(CELL)
 gds read ../layout/$cell.gds
 # the GDS holds the generators' subcells; flatten under the cell's own name
 cellname rename $cell ${cell}_drawn
 load ${cell}_drawn
-select top cell
 flatten $cell
 load $cell
 extract do local
