@@ -141,7 +141,7 @@ Every row holds at every crossing, with the supplies apart too. Two earlier runs
 
 ## CPU time
 
-The sign-off of commit 0c9d2b8 (.ci/run on a clean clone, empty HOME, 8 cores) took 1,197 s of wall time (20.0 minutes) and 7,295 CPU seconds (user 7,213 s, sys 82 s), about 122 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes; on a 2-core machine it would take a little over an hour. The two runs before it, on commits b0041e8 and afd33de, took 17.1 and 18.1 minutes and 109 and 112 CPU minutes. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
+The sign-off of commit 0c9d2b8 (.ci/run on a clean clone, empty HOME, 8 cores) took 1,197 s of wall time (20.0 minutes) and 7,295 CPU seconds (user 7,213 s, sys 82 s), about 122 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes; on a 2-core machine it would take a little over an hour. The two runs before it, on commits b0041e8 and afd33de, took 17.1 and 18.1 minutes and 109 and 112 CPU minutes. The sign-off of commit fdb7540, which changes only a comment and one command of no effect in scripts/extract.tcl, took 1,260 s (21.0 minutes) and 7,164 CPU seconds (user 7,077 s, sys 87 s), about 119 CPU minutes, and every figure of the channel configuration came within 0.1% of the run of 0c9d2b8. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
