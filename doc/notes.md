@@ -82,7 +82,7 @@ The mixer now has a precharge pair (MPC1, MPC2) that ties each RF pin to its IF 
 The second trial is a 16-code step (32 mV) taken half a clock before its strobe. Its settling at the strobe, after the TIA fix, still read 0.49 to 0.50 mV at ss_cold on the dac_settle bench against 0.5 mV. Most of it is a slow tail rather than the loop's own settling: the virtual ground moves by the output step over the OTA's DC gain, and the trap follows it through the switches with about 2.5 us, whose current R_F turns into an output error. The SAR now holds the comparator clock for one extra cycle after the second trial is set, so that step has 725 ns; every other trial keeps half a cycle. cal_done moves from 12 to 13 cycles after en (6.0 us at the worst phase), and the channel bench's tones and windows moved 0.5 us later. The bench reads both trials and reports the worse; at ss_cold the second reads 0.41 mV and the third 0.02 mV, and the slow tail now sets the figure.
 
 ### Channel run cost
-The first cut took 23.5 CPU minutes a run. With the wake settled, the run ends at 10.1 us in place of 17 us (final window and tones in its last two microseconds), and the step is set by the truncation error up to 200 ps at reltol 3e-4, which is what the deck sets. At tt on the same circuit, against 17 us at reltol 1e-4 and 50 ps: offset -0.5174 against -0.5138 mV, conversion gain 30.933 against 30.932 dB, 406 MHz 26.486 against 26.484 dB, supply current unchanged; reltol 3e-4 with 200 ps against 1e-4 with 50 ps moved the offset by 0.001 mV, the gains by 0.011 and 0.015 dB and the drift by 0.001 mV (ss_cold: gain 0.012 dB). reltol 1e-3 moved the gains by 0.04 and 0.06 dB and was not taken. A run costs about 9 to 11 CPU minutes. Two earlier beliefs did not hold: the 50 ps step came from ngspice's default cap at the output step, not from the circuit (the truncation error alone gives about 90 ps), and the logic link cost little (fixed sources in place of the SAR removed about 3% of the iterations; the Verilator route was slower, 27.4 s against 23.0 s on a 0.3 us probe, with 756 rejected steps against 66).
+The first cut took 23.5 CPU minutes a run. With the wake settled, the run ends at 10.1 us in place of 17 us (final window and tones in its last two microseconds), and the step is set by the truncation error up to 200 ps at reltol 3e-4, which the deck set until it took 5e-4 (Channel step at reltol 5e-4, below). At tt on the same circuit, against 17 us at reltol 1e-4 and 50 ps: offset -0.5174 against -0.5138 mV, conversion gain 30.933 against 30.932 dB, 406 MHz 26.486 against 26.484 dB, supply current unchanged; reltol 3e-4 with 200 ps against 1e-4 with 50 ps moved the offset by 0.001 mV, the gains by 0.011 and 0.015 dB and the drift by 0.001 mV (ss_cold: gain 0.012 dB). reltol 1e-3 moved the gains by 0.04 and 0.06 dB and was not taken. A run costs about 9 to 11 CPU minutes. Two earlier beliefs did not hold: the 50 ps step came from ngspice's default cap at the output step, not from the circuit (the truncation error alone gives about 90 ps), and the logic link cost little (fixed sources in place of the SAR removed about 3% of the iterations; the Verilator route was slower, 27.4 s against 23.0 s on a 0.3 us probe, with 756 rejected steps against 66).
 
 ### Pre-trim bench cost
 With the drawn cells the pre-trim bench took about 4 minutes a run, and it runs 24 times (20 samples and four corners). It now stops at 1.5 us with the mean over 0.5 to 1.5 us, at reltol 3e-4 with the step up to 200 ps, and costs about 1 CPU minute. At tt it reads 0.246 mV against 0.300 mV before (output common mode 0.4055 V in both). The offset still moves slowly after the LO starts from the operating point: a 4 us run reads 0.463 mV over 3 to 4 us. Holding the precharge for the first 0.3 us and averaging over 0.75 to 1.25 us read 0.213 mV and was not taken.
