@@ -113,7 +113,19 @@ Two attempts, each at the four corners and over 20 comparator samples: a preamp 
 ## Unmet figures
 
 ### Noise figure (stretch row)
-The estimate from .noise with the switches frozen on reads 34.0 to 35.3 dB over the corners against the stretch bound of 15 dB. The output noise at 1 MHz is 775 nV/sqrt(Hz) differential, while the 50 ohm source contributes about 14 nV/sqrt(Hz) per sideband at the output through a conversion gain of 30 dB. The OTA input noise is multiplied by a noise gain of about 1 + R_F/(R_on + Z_trap), near 30 with one switch on, and dominates. No attempt to lower it has been made yet. The row is a stretch row and gates nothing.
+The estimate from .noise with the switches frozen on reads 34.0 to 35.3 dB over the corners (extracted core) against the stretch bound of 15 dB. At ff_hot, with the TIA and mixer as schematics, the output noise at 1 MHz is 705 nV/sqrt(Hz) differential, and the 50 ohm source gives about 13.5 nV/sqrt(Hz) a sideband at the output. The contributions that .noise prints at a summary point put 85% of the output noise power in the two first-stage loads of the OTA (MLDP, MLDN, nfet_01v8 W=22 L=1, mostly flicker), 11% in the input pair and 3% in the two conducting switches.
+
+Three attempts were run on the noise bench at ff_hot, with the TIA and mixer as schematics (33.8 dB before any change, against 34.0 dB extracted). Each was a copy of the cells in a scratch folder, and none changed the committed cells.
+
+| Attempt | Change | nf_db at ff_hot |
+|---|---|---|
+| 1 | loads and CMFB diodes at L=4 with the same W/L (MLD W=88, MCMD and MCMO W=16), so their flicker noise falls by 4 | 30.2 |
+| 2 | input pair at twice the current (MTAIL W=80, MLD W=44), taken from the output stage (MSRC W=32), same total | 31.9 |
+| 3 | switches twice as wide (W=10) | 35.4 |
+| 1 and 2 | both | 28.6 |
+| 1 and 2, loads at half the W/L | loads W=88 L=4 at twice the current | 28.0 |
+
+The best figure, 28.0 dB, is still 13 dB above the bound. With the TIA made noiseless, the two conducting switches alone give 111 nV/sqrt(Hz) at the output in that run, which is a noise figure of 18.4 dB. Wider switches raise the conversion gain and the switch noise together (attempt 3), so the floor stays near 18 dB for this mixer at its LO drive, and 15 dB is out of reach without a different mixer. None of the attempts was taken into the design, because each still misses the bound by more than 10 dB, and attempts 2 and later halve the output-stage current that the phase margin and DAC settling were sized on. The row is a stretch row and gates nothing.
 
 ## Open items
 
