@@ -6,11 +6,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all setup netlists logic layouts channel crossed test clean
 all: setup netlists logic layouts
 
-# python packages of the measurement scripts and tests
+# python packages of the measurement and plot scripts and tests
 setup:
-	@python3 -c 'import numpy, pytest' 2> /dev/null || \
-	  python3 -m pip install -q --disable-pip-version-check numpy pytest || \
-	  python3 -m pip install -q --disable-pip-version-check --break-system-packages numpy pytest
+	@python3 -c 'import numpy, pytest, matplotlib' 2> /dev/null || \
+	  python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib || \
+	  python3 -m pip install -q --disable-pip-version-check --break-system-packages numpy pytest matplotlib
 
 channel: all
 	signoff sim signoff/antsubrx.toml channel --corner tt --samples 0
@@ -53,7 +53,7 @@ CROSSED_BENCHES := headroom stability tia_zin rfport dac comparator dac_settle g
 crossed: all
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(or $(JOBS),4) --out build/crossed
 
-test: setup logic sar-test
+test: setup netlists logic sar-test
 	python3 -m pytest -q tests
 
 clean:
@@ -79,3 +79,8 @@ sar-test: rtl/sar_ctrl.sv tests/sar/sar_ctrl_tb.sv
 	  cat build/logic/sar_ctrl_tb.log; test $$status -eq 0
 	@tail -n 1 build/logic/sar_ctrl_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
 	bash tests/sar/check_benches.sh
+
+# datasheet curves from a sign-off run folder, named by RUN
+.PHONY: datasheet-plots
+datasheet-plots: setup
+	python3 scripts/datasheet_plots.py $(or $(RUN_FOLDER),build/signoff/antsubrx) doc --run "$(or $(RUN),$$(git rev-parse --short HEAD))"

@@ -242,12 +242,10 @@ N 1920 -410 1920 -250 {lab=ctail_r}
 N 1920 -250 1880 -250 {lab=ctail_r}
 N 1880 -250 1880 -190 {lab=ctail_r}
 N 1680 -250 1660 -250 {}
-N 1700 -280 1700 -280 {}
 N 1700 -280 1520 -280 {}
 N 1700 -220 1780 -220 {}
 N 1780 -220 1880 -220 {}
 N 1780 -280 1700 -280 {}
-N 1780 -220 1700 -220 {}
 N 1520 120 1540 120 {}
 N 1880 120 1860 120 {}
 N 1520 -130 1520 90 {lab=cm_d}
