@@ -110,6 +110,36 @@ With the merged extraction and its mult fix (commit afd33de), the calibrated off
 
 Two attempts, each at the four corners and over 20 comparator samples: a preamp pair of L=6 (600 um2 a device) read a comparator sigma of 0.78 mV, so the load resistors and the latch make up about 0.64 mV of it, while the differential phase margin fell to 53.6 degrees and the preamp gain to 23.7 at ss_hot (limits 55 and 20); it was not taken. The trim DAC step was then halved: the reference has 300 units in place of 150, so a unit is 33.3 nA and the step 1.1 mV, and the residual adds at most 0.56 mV. The range is about -35 to +36 mV, 25 sigma of the pre-trim offset each way. In the sign-off run of commit 0c9d2b8 the five samples read 1.92, 0.07, 1.27, 0.38 and 2.17 mV and the corners 0.28 to 0.90 mV, the largest DAC step 1.25 mV (1.44 mV over ten samples), and the DAC settling error 0.27 mV at ss_cold in place of 0.39 mV. The dac_settle bench's check that its 16-code step is real now asks for 8 mV in place of 16 mV, about half of that step at the new size.
 
+### Schematics redrawn with wires
+The bias, lo_input, trim_dac and comparator sheets held devices tied only by net labels. They are now drawn with wires, with vdda at the top and vssa at the bottom. Labels remain for ports, body ties and nets that fan out across a sheet: the trim bits and their complements, and the comparator's bias, enable, clock and latch nets. Every device keeps its name, model, sizes, junction areas and multiplier, and every internal net keeps its name. Each netlist was compared by netgen, with the kit's setup file, with the netlist of the earlier sheet (commit 9982e09). All four read "Netlists match uniquely" and "Circuits match uniquely", with no property errors, and after sorting the netlists are identical line for line. Each leaf cell also has an xschem symbol whose pins follow its subcircuit order, which tests/test_symbols.py checks on a sheet that places all six. The planted iref fault was redrawn for the wired bias sheet, and the powerdown bench still reads 10.07 uA with it at ff_hot.
+
+### Model: LO harmonics in the switch conductance
+The first conversion matrix of the model used only sidebands spaced by 2 f_LO. It read 31.77 dB against 32.73 dB on transistors at tt (0.96 dB). The transistor channel's IF current was 0.9 dB above the model's, while the output over the TIA input voltage agreed within 0.1 dB. The mixer run shows why: g(t) has a component at f_LO of 0.42 mS beside 0.51 mS at 2 f_LO, because the LO reaches the two gates of a side unequally. The matrix now spans f_RF + n f_LO for n from -6 to 2, with response tables about 200, 400, 600 and 800 MHz. The model reads 32.83 dB at tt (error 0.11 dB) and 29.71 dB at ss_hot (0.05 dB).
+
+### Icarus: task outputs into array elements
+A task output argument bound to an array element indexed by a variable is not written back in Icarus 13: the value reads 0, and in the conversion matrix vvp crashed (exit 139). Every such output now lands in a scalar first.
+
+### Trim decks: ngspice mode and deck size
+Under ngbehavior=hsa, every point of the DAC sweep and every comparator operating point fell back to gmin stepping, about 600 iterations a point (104 s against 8 s for four DAC copies). Those decks run in ngspice's own mode. The pre-trim operating points stay in hsa, whose parse is faster, and the nominal offset agrees within 0.2 uV. Parse time grows faster than the copy count (24 channel copies took 53 s, 4 took 4 s), so the draws are taken four copies to a deck, each deck with its own seed.
+
+### SAR bench: exit 141 with failures
+With failures to report, the wrapper piped the log through head, and grep died of SIGPIPE under pipefail, so the bench sometimes exited 141 without its count. The excerpt is now printed by awk, which reads the whole log.
+
+### Flow: pch timed from en against the output budget
+The first routed run of the SAR reported -485.8 ns of setup slack on the path from en to pch. That path fell under both the 10 ns bound on en and the 495 ns output delay of pch, which subtracted from it. pch follows en through one gate with no clock involved, so the path from en to pch is now false. The bound on en still covers every asynchronous reset pin (9.37 ns slack at the slow corner), and the worst setup slack reads 1.27 ns against the 5 ns output budget.
+
+### Flow: fast corner and leakage
+The fast corner of the flow is ff_100C_1v95, the hottest ff Liberty in the kit, because the leakage is reported there (1540 nW, against 1.2 nW at ff_n40C_1v95). The specification's leakage point is 85 C, and no 85 C Liberty exists, so the figure is read 15 C hotter. ff_n40C_1v95 is about 7% faster in clock-to-Q. A run with it as the fast corner gave a hold slack of 0.177 ns, against 0.184 ns with ff_100C_1v95, both with a hold margin of 0.1 ns.
+
+### Flow: comparator clock gate not timed
+comp_clk is the inverted cal clock gated by strobe, and synthesis maps it to one nor2b_1. OpenSTA infers no clock-gating check on that cell, even with sta_gated_clock_checks_enabled set, so the flow's slack figures do not cover strobe against the clock at the gate. In the routed netlist strobe changes about 0.8 ns after the gate's clock input rises at the slow corner, read from one run's timing report. The check is not made by the flow.
+
+### SAR bench: ties at the trip point
+With the nominal DAC, the sweep puts some offsets exactly on a trip point (multiples of 1.13 mV). The model also starts each wake with the half step off until the MSB trial, which leaves a tail of about 2e-6 mV at the first strobe, so a decision can resolve either way within the settling error. The bench accepts both branches of any decision closer to the trip point than the settling error measured at its strobe. This applied to 19 of 10,863 wakes. Any settling error above 0.5 mV counts as a failure.
+
+### SAR bench: residual read from the model
+The model's TIA stops refreshing once it is within 1e-4 mV of its final value, and an early bench read residuals 0.0001 mV outside a bound of exactly half a step. The residual bound is now held on the draw's own level, and the baseband must match that level within 0.01 mV.
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
