@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A binary search leaves a one-sided residual, so a few percent of draws exceed 4 mV.
      - serious
      - A static half-LSB offset does not centre the residual, because the same DAC output is both tested and applied. The DAC instead has a half-step element that `half` moves down by half a step during the search and releases with the final code, which centres the residual. Comparator sigma target 1 mV.
-     - sar-test sweeps a known offset and checks that the residual stays within half a step. The trim model that prints the share of draws above 4 mV is not built yet (signoff/pending).
+     - sar bench around the model, which sweeps a known offset in 0.1 mV steps and checks that the residual stays within half a step; trim bench, which prints the share of 10,000 model channels above 4 mV.
    * - DR7
      - At ss_cold the switch threshold with body effect puts vg near 1.45 V at vcm of 0.5 V, which leaves the replica feed no headroom.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The gain budget left out the finite loop gain of the TIA at 1 MHz.
      - serious
      - GBW of at least 80 MHz against a mixer of 0.5 to 1 kohm per side.
-     - tia_zin bench, channel bench at ss_hot. The model that uses the measured input impedance is not built yet.
+     - tia_zin bench, channel bench at ss_hot; model bench, whose conversion matrix uses the TIA input impedance from its own .ac run (model_agreement row).
    * - DR9
      - With its current from iref the preamp gain falls at the hot corners.
      - minor
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R7
      - Every xschem cell was a sheet of devices tied by labels, with no wires.
      - serious for review
-     - The mixer and the TIA are redrawn with wires and compared with their old netlists by netgen. The other four cells follow.
+     - Every leaf cell is redrawn with wires and compared with its old netlist by netgen.
      - netgen comparisons in doc/notes.md.
    * - R8
      - vddd and vdda may differ, and logic levels drive cells on vdda.

@@ -33,6 +33,18 @@ SLOPE_BAND = (2.7, 3.3)
 TRANSISTOR_END_US = 2.0
 TRANSISTOR_WINDOW_US = (1.0, 2.0)
 
+# TIA block run: a tone whose third harmonic lands at the 1 MHz IF, at three output
+# amplitudes, and one driven well past the output limit
+TIA_TONE_MHZ = 1.0 / 3
+TIA_AMPLITUDES_V = (0.05, 0.1, 0.2)
+TIA_SETTLE_US = 0.5
+TIA_STEP_NS = 5.0
+TIA_LIMIT_DRIVE_V = 2.0
+CUBIC_SLOPE_BAND = (2.0, 4.0)
+LIMIT_FRACTION = 0.6
+IF_MHZ = 1.0
+SETTLING_BAND_MHZ = (0.1, 10.0)
+
 
 class BenchError(Exception):
     pass
@@ -231,8 +243,8 @@ def transistor_deck(header, netlist):
     return '\n'.join(lines)
 
 
-def tone_amplitude(time_s, signal, frequency, start, stop):
-    """Peak amplitude of one tone by correlation over the window, which holds whole periods."""
+def tone_phasor(time_s, signal, frequency, start, stop):
+    """Complex peak amplitude of one tone by correlation over the window, which holds whole periods."""
     inside = (time_s >= start - 1e-15) & (time_s <= stop + 1e-15)
     if np.count_nonzero(inside) < 16 or time_s[0] > start + 1e-12 or time_s[-1] < stop - 1e-12:
         raise BenchError('the record does not cover %.3g to %.3g s' % (start, stop))
@@ -244,8 +256,11 @@ def tone_amplitude(time_s, signal, frequency, start, stop):
     if np.max(np.abs(np.diff(t) - step)) > step * 1e-3:
         raise BenchError('the record is not on a uniform grid')
     v = v - np.sum(weights * v) / np.sum(weights)
-    phasor = np.sum(weights * v * np.exp(-2j * math.pi * frequency * t)) / np.sum(weights) * 2
-    return abs(phasor)
+    return np.sum(weights * v * np.exp(-2j * math.pi * frequency * t)) / np.sum(weights) * 2
+
+
+def tone_amplitude(time_s, signal, frequency, start, stop):
+    return abs(tone_phasor(time_s, signal, frequency, start, stop))
 
 
 def gain_db(amplitude_v, tone_v=TONE_REFERENCE_V):
@@ -266,6 +281,106 @@ def intercept(tone_dbm, fundamental_dbv, im3_dbv):
     return float(np.mean(points)), float(fundamental_slope), float(im3_slope)
 
 
+# TIA block: third-order term, output limit and settling
+
+def loaded_response(table, source_ohm):
+    """Rows of the IF band, with the differential output per ampere into the TIA inputs when
+    each input also sees source_ohm to its return."""
+    low, high = SETTLING_BAND_MHZ
+    band = (table[:, 0] >= low - 1e-9) & (table[:, 0] <= high + 1e-9)
+    if np.count_nonzero(band) < 8:
+        raise BenchError('the response table has %d points from %g to %g MHz' % (np.count_nonzero(band), low, high))
+    input_z = table[band, 5] + 1j * table[band, 6]
+    transimpedance = table[band, 7] + 1j * table[band, 8]
+    return table[band, 0], transimpedance * source_ohm / (source_ohm + input_z)
+
+
+def if_source_ohm(conductance, table):
+    """Source resistance of one side at the IF: the switches' mean resistance and the RF network."""
+    return 1 / conductance[0].real + float(np.interp(IF_MHZ, table[:, 0], table[:, 3]))
+
+
+def settling_time_ns(mhz, response):
+    """Time constant of one pole fitted to the loaded response, 1/|H|^2 linear in frequency squared."""
+    omega = 2 * math.pi * np.asarray(mhz) * 1e6
+    magnitude = np.abs(response)
+    slope, offset = np.polyfit(omega ** 2, 1 / magnitude ** 2, 1)
+    if slope <= 0 or offset <= 0:
+        raise BenchError('the TIA response does not fall as one pole (fit %.3g, %.3g)' % (offset, slope))
+    tau = math.sqrt(slope / offset)
+    fitted = 1 / np.sqrt(offset * (1 + (omega * tau) ** 2))
+    misfit = np.max(np.abs(fitted / magnitude - 1))
+    if misfit > 0.1:
+        raise BenchError('one pole misses the TIA response by %.0f%%' % (100 * misfit))
+    return tau * 1e9
+
+
+def tia_deck(header, netlist, source_ohm, tone_amperes):
+    """TIA copies as in the channel, each input returned through source_ohm to vcm, and each
+    driven by a differential tone current."""
+    lines = ['antsubrx TIA third-order term and output limit', includes(header, netlist),
+             'vdda vdda 0 {vdd}', 'vref vref_supply 0 {vdd}', 'ven en 0 {vdd}', 'venb enb 0 0',
+             'vt5 t5 0 {vdd}', 'vt4 t4 0 0', 'vt3 t3 0 0', 'vt2 t2 0 0', 'vt1 t1 0 0', 'vt0 t0 0 0',
+             'vhalf half 0 {vdd}', 'vpre pre_en 0 {vdd}', 'vclk cmp_clk 0 0']
+    for k, amperes in enumerate(tone_amperes):
+        lines += [
+            'xiref{k} vdda vref_supply iref{k} iref_source'.format(k=k),
+            'xbias{k} iref{k} en enb vcm{k} ib_mix{k} ib_tia{k} ib_dac{k} ib_cmp{k} vdda 0 bias'.format(k=k),
+            'xmix{k} vcm{k} vcm{k} vcm{k} vcm{k} vg{k} vg{k} vg{k} vcm{k} ib_mix{k} 0 vdda 0 mixer'.format(k=k),
+            'xtia{k} if_p{k} if_n{k} bb_p{k} bb_n{k} bb_p{k} bb_n{k} vcm{k} ib_tia{k} en enb vdda 0 tia'.format(k=k),
+            'xdac{k} t0 t1 t2 t3 t4 t5 half if_p{k} if_n{k} ib_dac{k} en enb vdda 0 trim_dac'.format(k=k),
+            'xcmp{k} bb_p{k} bb_n{k} cmp_clk pre_en cmp_out{k} ib_cmp{k} vdda 0 comparator'.format(k=k),
+            'cbp{k} bb_p{k} 0 2p'.format(k=k), 'cbn{k} bb_n{k} 0 2p'.format(k=k),
+            'eret{k} ret{k} 0 vcm{k} 0 1'.format(k=k),
+            'rsp{k} if_p{k} ret{k} {r:.6g}'.format(k=k, r=source_ohm),
+            'rsn{k} if_n{k} ret{k} {r:.6g}'.format(k=k, r=source_ohm),
+            'iin{k} if_n{k} if_p{k} sin(0 {a:.6g} {f:.9g}meg)'.format(k=k, a=amperes, f=TIA_TONE_MHZ)]
+    end_us = TIA_SETTLE_US + 1 / TIA_TONE_MHZ
+    tones = ['tone%d' % k for k in range(len(tone_amperes))]
+    lines += ['.option reltol=3e-4', '.control',
+              'save ' + ' '.join('v(bb_p%d) v(bb_n%d)' % (k, k) for k in range(len(tone_amperes))),
+              'tran %gn %gu 0 %gn' % (TIA_STEP_NS, end_us, TIA_STEP_NS), 'linearize']
+    lines += ['let tone%d = v(bb_p%d) - v(bb_n%d)' % (k, k, k) for k in range(len(tone_amperes))]
+    lines += ['set wr_singlescale', 'set wr_vecnames', 'wrdata tia_tones.txt ' + ' '.join(tones),
+              '.endc', '.end', '']
+    return '\n'.join(lines), tones
+
+
+def tia_terms(tones, drive_v):
+    """Cubic coefficient of the output from the third harmonic of each tone but the last, and
+    the output limit as the peak of the last, which is driven to drive_v if linear."""
+    time_s = tones[:, 0]
+    start = TIA_SETTLE_US * 1e-6
+    stop = start + 1e-6 / TIA_TONE_MHZ
+    if tones.shape[1] < 4:
+        raise BenchError('the TIA run has %d tones' % (tones.shape[1] - 1))
+    amplitudes, thirds = [], []
+    for k in range(1, tones.shape[1] - 1):
+        first = tone_phasor(time_s, tones[:, k], TIA_TONE_MHZ * 1e6, start, stop)
+        third = tone_phasor(time_s, tones[:, k], 3 * TIA_TONE_MHZ * 1e6, start, stop)
+        if abs(first) <= 0 or abs(third) <= 0:
+            raise BenchError('TIA tone %d has no output' % (k - 1))
+        amplitudes.append(abs(first))
+        thirds.append(abs(third) * np.sign((third / first ** 3).real))
+    amplitudes = np.array(amplitudes)
+    thirds = np.array(thirds)
+    if np.any(np.diff(np.sort(amplitudes)) <= 0):
+        raise BenchError('the TIA tones do not differ in amplitude')
+    if len(set(np.sign(thirds))) != 1:
+        raise BenchError('the TIA third harmonic changes sign between tones')
+    slope = np.polyfit(np.log(amplitudes), np.log(np.abs(thirds)), 1)[0]
+    if not CUBIC_SLOPE_BAND[0] <= slope <= CUBIC_SLOPE_BAND[1]:
+        raise BenchError('the TIA third harmonic grows with slope %.2f, not near 3' % slope)
+    cubic = 4 * np.sum(thirds * amplitudes ** 3) / np.sum(amplitudes ** 6)
+
+    inside = (time_s >= start - 1e-15) & (time_s <= stop + 1e-15)
+    clipped = tones[inside, -1]
+    limit = min(clipped.max(), -clipped.min())
+    if limit <= 0 or limit > LIMIT_FRACTION * drive_v:
+        raise BenchError('the TIA output reaches %.3f V of %.3f V, short of its limit' % (limit, drive_v))
+    return float(cubic), float(limit), float(slope)
+
+
 # model runs
 
 def band_table(folder):
@@ -281,8 +396,8 @@ def band_table(folder):
     return table[np.argsort(table[:, 0])]
 
 
-def model_parameters(conductance, cubic, table):
-    lines = []
+def model_parameters(conductance, cubic, table, tia):
+    lines = ['dut.tia.%s = %.9e;' % (name, tia[name]) for name in ['cubic_per_v2', 'limit_v', 'settling_ns']]
     for q, value in enumerate(conductance):
         lines.append('dut.rf.conductance_re[%d] = %.9e;' % (q, value.real))
         lines.append('dut.rf.conductance_im[%d] = %.9e;' % (q, value.imag))
@@ -418,12 +533,24 @@ def main():
     run_deck(folder, 'response', response_deck(header, netlist))
     table = band_table(folder)
 
+    source_ohm = if_source_ohm(conductance, table)
+    mhz, response = loaded_response(table, source_ohm)
+    tia = {'settling_ns': settling_time_ns(mhz, response)}
+    tone_gain = abs(np.interp(TIA_TONE_MHZ, mhz, response.real) + 1j * np.interp(TIA_TONE_MHZ, mhz, response.imag))
+    drives = list(TIA_AMPLITUDES_V) + [TIA_LIMIT_DRIVE_V]
+    text, tones = tia_deck(header, netlist, source_ohm, [amplitude / tone_gain for amplitude in drives])
+    run_deck(folder, 'tia', text)
+    tia['cubic_per_v2'], tia['limit_v'], slope = tia_terms(read_table(os.path.join(folder, 'tia_tones.txt'), tones),
+                                                           TIA_LIMIT_DRIVE_V)
+    print('note: TIA at %.1f ohm a side: settling %.2f ns, cubic %.4g /V2 (third harmonic slope %.2f), limit %.3f V'
+          % (source_ohm, tia['settling_ns'], tia['cubic_per_v2'], slope, tia['limit_v']))
+
     run_deck(folder, 'transistor', transistor_deck(header, netlist))
     data = read_table(os.path.join(folder, 'transistor.txt'), ['diff'])
     start, stop = (value * 1e-6 for value in TRANSISTOR_WINDOW_US)
     transistor = gain_db(tone_amplitude(data[:, 0], data[:, 1], 1e6, start, stop))
 
-    segments = run_model(folder, model_parameters(conductance, cubic, table))
+    segments = run_model(folder, model_parameters(conductance, cubic, table, tia))
     band = []
     for (time_s, signal), mhz in zip(segments, BAND_MHZ):
         if_hz = abs(mhz - 2 * LO_MHZ) * 1e6

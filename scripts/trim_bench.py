@@ -21,20 +21,33 @@ DAC_SEED = 202
 COMPARATOR_SEED = 303
 
 # bisection window and width of the comparator trip point
-SEARCH_MV = 10.0
-SEARCH_STEPS = 9
+SEARCH_MV = 6.0
+SEARCH_STEPS = 8
 
 # the DAC sweep: nine segments of one unit, each pin ramped up and down within its own
 DAC_SEGMENTS = 9
-DAC_RAMP_STEP = 0.1
+DAC_RAMP_STEP = 0.25
 
 # one decision each, at the first clock edge after the operating point
 CLOCK_EDGE_NS = 5
-DECISION_END_NS = 15
+DECISION_END_NS = 10
+DECISION_STEP_NS = 0.2
 
 # the LO's systematic part: mean over whole LO periods after its start-up
-LO_WINDOW_US = (0.5, 1.5)
+LO_WINDOW_US = (0.5, 1.0)
 SHARE_LIMIT_MV = 4.0
+
+# a 16-code DAC step after that window, with the LO still running, for the settling time
+LO_PERIOD_NS = 5.0
+STEP_BIT = 4
+STEP_END_US = 1.25
+STEP_FINAL_NS = 25.0
+STEP_LEAST_MV = 8.0
+STEP_DRIFT = 0.01
+
+# preamp noise, integrated over a band that holds all of its bandwidth
+NOISE_BAND_HZ = (1e3, 10e9)
+NOISE_POINTS_PER_DECADE = 10
 
 
 class BenchError(Exception):
@@ -185,10 +198,15 @@ def offset_deck(header, netlist, copies):
 
 
 def lo_deck(header, netlist):
-    """One nominal channel: the operating point, then the LO running from it."""
+    """One nominal channel: the operating point, then the LO running from it, and a DAC step
+    at the end of the averaging window."""
     start, stop = LO_WINDOW_US
-    lines = ['antsubrx systematic offset of the running LO, nominal channel',
-             includes(header, netlist), CHANNEL_COPY, SUPPLIES,
+    step_pin = 'vt%d t%d 0 0' % (STEP_BIT, STEP_BIT)
+    supplies = SUPPLIES.replace(step_pin, 'vt%d t%d 0 pulse(0 {vdd} %gu 1n 1n 1 2)' % (STEP_BIT, STEP_BIT, stop))
+    if supplies == SUPPLIES:
+        raise BenchError('no pin t%d to step' % STEP_BIT)
+    lines = ['antsubrx systematic offset of the running LO and DAC settling, nominal channel',
+             includes(header, netlist), CHANNEL_COPY, supplies,
              'vlo lo_src 0 sin(0 0.632 200meg)', 'rlo lo_src lo_in 50', 'xlobal lo_in lo_p lo_n lo_balun',
              'xc0 bbp0 bbn0 lo_p lo_n t5 t4 t3 t2 t1 t0 half vdda vref_supply channel_copy',
              '.option reltol=3e-4',
@@ -197,13 +215,72 @@ def lo_deck(header, netlist):
              'let still = (v(bbp0) - v(bbn0)) * 1e3',
              'echo "still_mv = $&still"',
              'save v(bbp0) v(bbn0)',
-             'tran 50p %gu 0 200p' % stop,
+             'tran 50p %gu 0 200p' % STEP_END_US,
              'let diff = v(bbp0) - v(bbn0)',
              'meas tran running avg diff from=%gu to=%gu' % (start, stop),
              'let running_mv = running * 1e3',
              'echo "running_mv = $&running_mv"',
+             'linearize',
+             'let step_mv = (v(bbp0) - v(bbn0)) * 1e3',
+             'set wr_singlescale', 'set wr_vecnames', 'wrdata lo_step.txt step_mv',
              '.endc', '.end', '']
     return '\n'.join(lines)
+
+
+def settling_ns(time_s, output_mv, step_s):
+    """Time constant of a DAC step, from the output averaged over whole LO periods: half the
+    time from 1/e to 1/e^3 of the step left."""
+    time_ns = (np.asarray(time_s) - step_s) * 1e9
+    output = np.asarray(output_mv, dtype=float)
+    spacing = np.diff(time_ns)
+    if len(time_ns) < 3 or np.max(np.abs(spacing - spacing[0])) > spacing[0] * 1e-3:
+        raise BenchError('the step record is not on a uniform grid')
+    width = int(round(LO_PERIOD_NS / spacing[0]))
+    if width < 4 or time_ns[0] > -2 * LO_PERIOD_NS:
+        raise BenchError('the step record does not start before the step')
+    smooth = np.convolve(output, np.ones(width) / width, mode='valid')
+    centre = time_ns[width // 2: width // 2 + len(smooth)]
+    before = smooth[centre < -LO_PERIOD_NS / 2][-1]
+    tail = smooth[centre > centre[-1] - STEP_FINAL_NS]
+    final = np.mean(tail)
+    size = final - before
+    if abs(size) < STEP_LEAST_MV:
+        raise BenchError('the DAC step moved the output by %.3f mV only' % size)
+    if abs(tail[-1] - tail[0]) > STEP_DRIFT * abs(size):
+        raise BenchError('the DAC step still moves by %.3f mV at the end of the record' % (tail[-1] - tail[0]))
+    left = (smooth - final) / (before - final)
+    after = centre > 0
+
+    def crossing(level):
+        above = np.nonzero(after & (np.abs(left) > level))[0]
+        if len(above) == 0 or above[-1] + 1 >= len(centre) or centre[above[-1]] > centre[-1] - STEP_FINAL_NS:
+            raise BenchError('the DAC step has not settled to %.3f of its size' % level)
+        k = above[-1]
+        fraction = (abs(left[k]) - level) / (abs(left[k]) - abs(left[k + 1]))
+        return centre[k] + fraction * (centre[k + 1] - centre[k])
+
+    return (crossing(math.exp(-3)) - crossing(math.exp(-1))) / 2, size
+
+
+def noise_deck(header, netlist, vddd):
+    """The preamp at its trip point with the latch in reset. ngspice has no periodic noise
+    analysis, so the comparator's noise is an estimate from the preamp's .noise alone, and
+    the latch's own noise, divided by the preamp gain, is left out."""
+    low, high = NOISE_BAND_HZ
+    return '\n'.join([
+        'antsubrx comparator preamp noise', '.include %s\n.include %s' % (header, netlist),
+        'vdda vdda 0 {vdd}', 'vpre pre_en 0 %g' % vddd, 'vclk clk 0 0', 'iref ib 0 10u',
+        'vcm cm 0 0.4', 'vin inp cm dc 0 ac 1',
+        'xcmp inp cm clk pre_en out ib vdda 0 comparator',
+        '.control',
+        'noise v(xcmp.ya, xcmp.yb) vin dec %d %g %g' % (NOISE_POINTS_PER_DECADE, low, high),
+        'setplot noise1',
+        'let gain = onoise_spectrum[0] / inoise_spectrum[0]',
+        'echo "preamp_gain = $&gain"',
+        'setplot noise2',
+        'let output_uv = onoise_total * 1e6',
+        'echo "output_noise_uv = $&output_uv"',
+        '.endc', '.end', ''])
 
 
 def dac_deck(header, netlist, copies, vddd):
@@ -261,7 +338,7 @@ def comparator_deck(header, netlist, copies, vddd):
     for k in range(copies):
         lines += ['let half%d = (low%d + high%d) / 4' % (k, k, k),
                   'alter vdp%d dc = $&half%d' % (k, k), 'alter vdn%d dc = $&half%d' % (k, k)]
-    lines.append('tran 0.05n %gn' % DECISION_END_NS)
+    lines.append('tran %gn %gn' % (DECISION_STEP_NS, DECISION_END_NS))
     for k in range(copies):
         lines += ['let last%d = v(out%d)[length(v(out%d)) - 1]' % (k, k, k),
                   'if last%d gt level' % k, 'let high%d = 2 * half%d' % (k, k),
@@ -302,6 +379,22 @@ def read_sweep(path, copies):
         raise BenchError('%s has columns %s' % (path, ' '.join(header)))
     if data.shape[0] != round(DAC_SEGMENTS / DAC_RAMP_STEP) + 1:
         raise BenchError('%s has %d points' % (path, data.shape[0]))
+    return data
+
+
+def read_step(path):
+    if not os.path.isfile(path):
+        raise BenchError('no step file %s' % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
+    if header[1:] != ['step_mv'] or data.shape[1] != 2 or data.shape[0] < 100:
+        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
+    if not np.all(np.isfinite(data)):
+        raise BenchError('%s holds a value that is not finite' % path)
     return data
 
 
@@ -394,6 +487,12 @@ module trim_channels;
         results = $fopen("trimmed.txt", "w");
         if (draws == 0 || results == 0)
             $fatal(1, "trim_channels: cannot open the channel files");
+        dut.tia.settling_ns = {settling_ns};
+        dut.comparator_noise_mv = {noise_mv};
+
+        // each decision refreshes the TIA at its own clock edge, so a coarser grid between
+        // them changes nothing the SAR sees and halves the run
+        dut.tia.refresh_ns = 100.0;
         count = 0;
         while ($fscanf(draws, "%f %f %f %f %f %f %f %f %f\\n",
                        offset, w0, w1, w2, w3, w4, w5, half, comparator) == 9) begin
@@ -406,6 +505,7 @@ module trim_channels;
             dut.dac_weight_mv[5] = w5;
             dut.dac_half_mv = half;
             dut.comparator_offset_mv = comparator;
+            dut.comparator_seed = count + 1;
 
             // en rises 100 ns after a falling clock edge
             @(negedge clk_cal);
@@ -425,14 +525,20 @@ endmodule
 '''
 
 
-def run_model(folder, channels):
+def testbench_text(settling, noise_mv):
+    if not (settling > 0 and noise_mv >= 0):
+        raise BenchError('settling %s ns and noise %s mV are not usable' % (settling, noise_mv))
+    return TESTBENCH.replace('{settling_ns}', '%.6g' % settling).replace('{noise_mv}', '%.6g' % noise_mv)
+
+
+def run_model(folder, channels, settling, noise_mv):
     """Every channel through the SAR in the model, one wake each."""
     with open(os.path.join(folder, 'channels.txt'), 'w') as handle:
         for row in channels:
             handle.write(' '.join('%.6f' % value for value in row) + '\n')
     bench = os.path.join(folder, 'trim_channels.sv')
     with open(bench, 'w') as handle:
-        handle.write(TESTBENCH)
+        handle.write(testbench_text(settling, noise_mv))
     sources = [os.path.join(ROOT, 'model', name) for name in sorted(os.listdir(os.path.join(ROOT, 'model')))
                if name.endswith('.sv')]
     sources.append(os.path.join(ROOT, 'rtl', 'sar_ctrl.sv'))
@@ -492,8 +598,18 @@ def main():
     systematic = single(output, 'running_mv') - single(output, 'still_mv')
     print('note: the running LO moves the nominal offset by %.4f mV' % systematic)
     pretrim = offsets + systematic
+    step = read_step(os.path.join(folder, 'lo_step.txt'))
+    settling, size = settling_ns(step[:, 0], step[:, 1], LO_WINDOW_US[1] * 1e-6)
+    print('note: a %.2f mV DAC step settles with %.2f ns, LO running' % (size, settling))
 
     os.environ['SPICE_USERINIT_DIR'] = plain
+    output = run_deck(folder, 'preamp_noise', noise_deck(values['SIGNOFF_HEADER'], netlist, vddd))
+    noise_mv = single(output, 'output_noise_uv') * 1e-3 / single(output, 'preamp_gain')
+    if not noise_mv > 0:
+        raise BenchError('the preamp shows no noise')
+    print('note: comparator noise %.4f mV rms at the input, estimated from the preamp\'s .noise (gain %.2f)'
+          % (noise_mv, single(output, 'preamp_gain')))
+
     sweeps = []
     for deck in range(DAC_COPIES // DAC_DECK_COPIES):
         name = 'dac_%d' % deck
@@ -506,6 +622,12 @@ def main():
     check_draws_differ('DAC half step (mV)', half, 1e-6)
     if np.any(weights <= 0) or np.any(half <= 0):
         raise BenchError('a DAC step is not positive')
+
+    # the weights are taken about code 0; the virtual ground holds every source at the same
+    # voltage at any code, which the sum of the steps against the full range confirms
+    superposition = max(np.max(np.abs(up - weights[:, :5].sum(axis=1) - half)),
+                        np.max(np.abs(down - weights[:, 5] + half)))
+    print('note: DAC steps about code 0 add up to the range about mid-scale within %.3g mV' % superposition)
 
     output = run_deck(folder, 'comparator', comparator_deck(header_for(COMPARATOR_SEED), netlist,
                                                              COMPARATOR_COPIES, vddd))
@@ -520,7 +642,7 @@ def main():
     pick_dac = generator.integers(0, len(half), CHANNELS)
     pick_comparator = generator.integers(0, len(trips), CHANNELS)
     channels = np.column_stack([pretrim[pick_offset], weights[pick_dac], half[pick_dac], trips[pick_comparator]])
-    codes, trimmed = run_model(folder, channels)
+    codes, trimmed = run_model(folder, channels, settling, noise_mv)
 
     with open(os.path.join(folder, 'trimmed_offsets.csv'), 'w') as handle:
         handle.write('offset_mv\n')

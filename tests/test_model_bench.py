@@ -84,3 +84,64 @@ def test_missing_or_garbled_tables_fail():
         model_bench.read_table(os.path.join(CASES, 'no_such_file.txt'), ['gain_re', 'gain_im'])
     with pytest.raises(model_bench.BenchError):
         model_bench.read_segments(os.path.join(CASES, 'no_such_file.txt'), 3)
+
+
+def single_pole_table(tau_s, gain_ohm=33e3, source_z=(2.0, -50.0)):
+    mhz = np.linspace(0.1, 10.0, 100)
+    response = gain_ohm / (1 + 2j * math.pi * mhz * 1e6 * tau_s)
+    rows = np.zeros((len(mhz), 9))
+    rows[:, 0] = mhz
+    rows[:, 3], rows[:, 4] = source_z
+    rows[:, 7], rows[:, 8] = response.real, response.imag
+    return rows
+
+
+def test_settling_time_known_answer():
+    for tau_ns in (35.0, 70.0):
+        table = single_pole_table(tau_ns * 1e-9)
+        mhz, response = model_bench.loaded_response(table, 700.0)
+        assert model_bench.settling_time_ns(mhz, response) == pytest.approx(tau_ns, rel=1e-3)
+
+
+def test_loaded_response_divides_by_the_input_impedance():
+    table = single_pole_table(35e-9)
+    table[:, 5] = 700.0
+    mhz, response = model_bench.loaded_response(table, 700.0)
+    assert abs(response[0]) == pytest.approx(0.5 * math.hypot(table[0, 7], table[0, 8]))
+    assert model_bench.if_source_ohm([1.5e-3 + 0j], table) == pytest.approx(1 / 1.5e-3 + 2.0)
+
+
+def test_settling_time_of_a_rising_response_fails():
+    mhz = np.linspace(0.1, 10.0, 50)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settling_time_ns(mhz, 1e3 * (1 + 1j * mhz))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.loaded_response(single_pole_table(35e-9)[:5], 700.0)
+
+
+def tia_record(cubic, limit, drive=2.0, power=3):
+    frequency = model_bench.TIA_TONE_MHZ * 1e6
+    end = model_bench.TIA_SETTLE_US * 1e-6 + 1 / frequency
+    time_s = np.linspace(0, end, int(round(end / 5e-9)) + 1)
+    columns = [time_s]
+    for amplitude in list(model_bench.TIA_AMPLITUDES_V) + [drive]:
+        x = amplitude * np.cos(2 * math.pi * frequency * time_s + 0.7)
+        columns.append(np.clip(x + cubic * x * np.abs(x) ** (power - 1), -limit, limit))
+    return np.column_stack(columns)
+
+
+def test_tia_terms_known_answer_and_sign():
+    for cubic in (-0.02, 0.04):
+        found, limit, slope = model_bench.tia_terms(tia_record(cubic, 0.8), 2.0)
+        assert found == pytest.approx(cubic, rel=0.03)
+        assert limit == pytest.approx(0.8, rel=1e-6)
+        assert slope == pytest.approx(3.0, abs=0.05)
+
+
+def test_tia_terms_without_a_limit_or_a_cube_fail():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tia_terms(tia_record(-0.02, 10.0), 2.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tia_terms(tia_record(-0.02, 0.8, power=1.001), 2.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tia_terms(tia_record(-0.02, 0.8)[:, :3], 2.0)

@@ -109,3 +109,53 @@ def test_printed_copies_are_read_in_order_and_gaps_fail():
         trim_bench.figures('offset 0 = nan\n', 'offset')
     with pytest.raises(trim_bench.BenchError):
         trim_bench.figures('nothing here\n', 'offset')
+
+
+def step_record(tau_ns, size_mv, ripple_mv=3.0, end_ns=250.0):
+    time_ns = np.arange(-50.0, end_ns + 1e-9, 0.05)
+    output = 0.4 + size_mv * np.where(time_ns > 0, 1 - np.exp(-np.clip(time_ns, 0, None) / tau_ns), 0.0)
+    output += ripple_mv * np.sin(2 * np.pi * time_ns / trim_bench.LO_PERIOD_NS + 0.3)
+    return (time_ns + 1200.0) * 1e-9, output
+
+
+def test_settling_known_answer_in_both_directions():
+    for tau_ns in (30.0, 60.0):
+        for size in (18.0, -18.0):
+            time_s, output = step_record(tau_ns, size, end_ns=12 * tau_ns)
+            found, moved = trim_bench.settling_ns(time_s, output, 1.2e-6)
+            assert found == pytest.approx(tau_ns, rel=0.02)
+            assert moved == pytest.approx(size, rel=0.01)
+
+
+def test_settling_without_a_step_or_unsettled_fails():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.settling_ns(*step_record(30.0, 2.0), 1.2e-6)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.settling_ns(*step_record(300.0, 18.0), 1.2e-6)
+    time_s, output = step_record(30.0, 18.0)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.settling_ns(time_s[1200:], output[1200:], 1.2e-6)
+
+
+def test_garbled_step_file_fails():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.read_step(os.path.join(CASES, 'trim_step_garbled.txt'))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.read_step(os.path.join(CASES, 'no_such_file.txt'))
+
+
+def test_testbench_takes_settling_and_noise():
+    text = trim_bench.testbench_text(30.16, 0.0615)
+    assert 'dut.tia.settling_ns = 30.16;' in text
+    assert 'dut.comparator_noise_mv = 0.0615;' in text
+    assert '{' + 'noise_mv}' not in text
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.testbench_text(30.0, -0.1)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.testbench_text(0.0, 0.1)
+
+
+def test_noise_deck_integrates_the_preamp_output():
+    deck = trim_bench.noise_deck('header.spice', 'cells.spice', 1.8)
+    assert 'noise v(xcmp.ya, xcmp.yb) vin dec 10 1000 1e+10' in deck
+    assert 'xcmp inp cm clk pre_en out ib vdda 0 comparator' in deck

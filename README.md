@@ -21,8 +21,13 @@ antsubrx is a self-calibrating sub-harmonic receive channel for the 401 to 406 M
 | comparator | xschem/comparator.sch | | resistively loaded preamp, StrongARM latch, SR latch |
 | sar_ctrl | rtl/sar_ctrl.sv | | calibration sequencer and SAR, with the precharge output |
 | antsubrx | spice/antsubrx.spice, spice/antsubrx_analog.spice | | channel top, with kit buffers between the logic and the analog cells, and its analog part, which the benches share |
+| antsubrx_model | model/antsubrx.sv | | real-number SystemVerilog model of the channel, with the real sar_ctrl |
+
+Each leaf cell has an xschem symbol beside its sheet (xschem/CELL.sym), with its pins in the order of the subcircuit, so it can be placed in another schematic.
 
 The mixer and the TIA are drawn with the kit's device generators by Magic scripts (`make layouts`), and every bench of the channel simulates their extraction. That netlist is written by scripts/extract.tcl: Magic's devices and every wiring capacitance, with the parallel fingers of each device merged into one instance, which halves the cost of a channel run; the sign-off matches it against the schematic and against the capacitance of its own extraction. doc/mixer_layout.png and doc/tia_layout.png are made from the layouts by scripts/layout_png.py (`make layout-images`). The application circuit (baluns, DC blocks and IF-return trap) is in benches/application.inc and is required for the figures below.
+
+The model (model/) describes the mixer as a time-varying conductance solved as a conversion matrix with the application network and the TIA input impedance, the TIA by its transimpedance, settling and output stage, the DAC by its bit weights and the comparator by its offset and noise. Its parameters are not stored: the model and trim benches run the block simulations that set them at the corner under test, then run the model in Icarus. The trim bench draws its own transistor mismatch (pre-trim offset, each DAC bit and the comparator offset) and calibrates 10,000 model channels through the SAR. The SAR is checked around the model by benches/sar_tb.sv and is taken through the kit's OpenROAD flow for sky130_fd_sc_hd by scripts/flow.sh (flow/).
 
 ## Results
 
@@ -62,7 +67,7 @@ The trim model rows, the model's agreement and linearity, the SAR bench around t
 
 ## Use
 
-The kit (sky130A under PDK_ROOT), ngspice, xschem, Magic, netgen, KLayout's Python module ($PYTHON_EXE), Icarus, Verilator, Yosys, Python 3 with pip, and `signoff`, the project's sign-off tool, are required. Both commands below install the Python packages that the scripts and tests import (NumPy and pytest) through `make setup`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+The kit (sky130A under PDK_ROOT), ngspice, xschem, Magic, netgen, KLayout's Python module ($PYTHON_EXE), Icarus, Verilator, Yosys with read_slang, OpenROAD-flow-scripts (found through FLOW_HOME), Python 3 with pip, and `signoff`, the project's sign-off tool, are required. Both commands below install the Python packages that the scripts and tests import (NumPy, pytest and matplotlib) through `make setup`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 Run the channel at the typical corner (netlists, layouts and logic are built first):
 
@@ -72,4 +77,4 @@ Run the tests:
 
     make test
 
-The sign-off runs `signoff run` on signoff/antsubrx.toml (the channel, with the drawn cells extracted), signoff/mixer.toml and signoff/tia.toml (the drawn cells). The crossings of the locked corners are run outside CI by `make crossed` (about 46 CPU minutes); their table is in doc/notes.md.
+The sign-off runs `signoff run` on signoff/antsubrx.toml (the channel, with the drawn cells extracted), signoff/mixer.toml and signoff/tia.toml (the drawn cells). The datasheet's curves are made from a sign-off run folder by `make datasheet-plots RUN=NAME` (scripts/datasheet_plots.py). The crossings of the locked corners are run outside CI by `make crossed` (about 46 CPU minutes); their table is in doc/notes.md.

@@ -125,6 +125,31 @@ Under ngbehavior=hsa, every point of the DAC sweep and every comparator operatin
 ### SAR bench: exit 141 with failures
 With failures to report, the wrapper piped the log through head, and grep died of SIGPIPE under pipefail, so the bench sometimes exited 141 without its count. The excerpt is now printed by awk, which reads the whole log.
 
+### Model: TIA terms from a block run
+The model's TIA first had no third-order term, a 1 V limit and a 40 ns settling time, so its IIP3 came from the switches alone (-8.99 dBm at tt). The model bench now runs the tia cell at the corner with its 2 pF loads, the comparator's input and the DAC at mid-scale. Each input is returned to vcm through one side's IF source resistance: the switches' mean resistance from the switch run plus the real part of the RF network at 1 MHz (661 ohm at tt). A differential tone current at 1/3 MHz is used, so that its third harmonic falls at the 1 MHz IF, where the loop treats it as it treats the IM3 products. Copies at 0.05, 0.1 and 0.2 V of output give the cubic coefficient, with third-harmonic slopes of 2.78 to 3.14 over the corners, and a fourth copy driven to 2 V gives the limit as its peak. Amplitudes up to 0.4 V gave a slope of 3.86 at ss_hot, where the limit is 0.646 V, and a cubic 2.7 times larger, so they were not kept.
+
+A DC sweep for the limit fell back to gmin stepping at each of its 41 points under ngbehavior=hsa (175 CPU s), and in ngspice's own mode the cubic read 7% lower than under hsa, which the gain runs use. The limit is therefore taken from the same transient. With a 5 ns step the deck reads -0.02266 /V2 and 0.6458 V at ss_hot, against -0.02263 /V2 and 0.6458 V with 2 ns. The IIP3 now reads -8.56 to -10.14 dBm over the corners (-9.66 dBm at tt).
+
+The settling time constant is one pole fitted to the response run's transimpedance, loaded by the same source resistance. With an 800 ohm source it gave 31.4 ns at tt, against 32 ns from a transient 32 mV step of the same TIA. The model bench's tones make no DAC step, so this value does not move its results.
+
+### Trim: settling and comparator noise from block runs
+The trim model first used the default settling time and no comparator noise. The trim bench now steps bit 4 of the DAC at the end of its LO averaging window, with the LO running, and takes the time constant from the step's remainder on the output averaged over each LO period: 26.0 to 41.3 ns over the corners, 30.2 ns at tt. The comparator noise is an estimate, because ngspice has no periodic noise analysis: a .noise run of the preamp at its trip point with the latch in reset, integrated at the preamp output from 1 kHz to 10 GHz and divided by its low-frequency gain. It reads 0.052 to 0.079 mV rms, and the latch's own noise is left out. With the same draws at tt and the noise set to zero, trim.offset_mv reads 2.508 mV against 2.497 mV.
+
+The DAC weights are taken with each bit alone about code 0. The loop holds the virtual ground at vcm at every code, so each source sees the same voltage at any code, and on every draw the bit steps about code 0 add up to the range measured about mid-scale within 0.008 mV.
+
+### Trim bench cost
+The trim bench took 2.8 CPU minutes a corner at tt. Each change below was checked at one corner against the finer setting, and a run now costs 2.0 to 2.3 CPU minutes a corner.
+
+| Step | Before | After | Check |
+|---|---|---|---|
+| comparator bisection | 9 steps over +-10 mV, 0.05 ns to 15 ns | 8 steps over +-6 mV, 0.2 ns to 10 ns | 12 trip points within 0.027 mV at tt (grid 0.047 mV), 51 s to 33 s |
+| DAC sweep | ramp step 0.1 | 0.25 | every step, half step and range within 1e-6 mV at tt |
+| LO run | 1.5 us, mean over 0.5 to 1.5 us | 1.0 us, mean over 0.5 to 1.0 us, then the DAC step to 1.25 us | LO shift -0.3705 mV against -0.3347 mV at tt |
+| model refresh between decisions | 25 ns | 100 ns | same codes for all 10,000 channels at ss_cold, offset_mv 2.41546 against 2.41540 mV |
+
+### Planted DAC fault not caught by the trim rows
+The first planted fault for the model gave bit 3 of the DAC the 16 units of bit 4. trim.offset_mv read 2.35 mV with it at tt. At code 32 bit 3 is off, so its doubled current steers to the other output and shifts the pre-trim offset by about -4.6 mV. Every channel then needs an upward correction that codes 32 to 39 still cover, and the gap that the fault opens is on the side that no channel uses. The planted fault is now a reference of 30 units in place of 300, which makes each step ten times too large and reads 12.47 mV at tt (40% of the channels above 4 mV).
+
 ### Flow: pch timed from en against the output budget
 The first routed run of the SAR reported -485.8 ns of setup slack on the path from en to pch. That path fell under both the 10 ns bound on en and the 495 ns output delay of pch, which subtracted from it. pch follows en through one gate with no clock involved, so the path from en to pch is now false. The bound on en still covers every asynchronous reset pin (9.37 ns slack at the slow corner), and the worst setup slack reads 1.27 ns against the 5 ns output budget.
 
