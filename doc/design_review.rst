@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R2
      - The sign-off run of the first cut took 42 to 46 minutes on 8 cores and about 260 CPU minutes, because each of the nine channel runs cost about 23.5 CPU minutes. A 2-core machine would pass CI's 120-minute limit.
      - serious
-     - The wake settles at its cause (R3), so the channel run ends at 10.1 us. The channel, pre-trim, DAC settling, noise and gain benches let the truncation error set the step up to 100 or 200 ps, each compared at tt with the run before it. The drawn cells are simulated from an extraction with each device's fingers merged, which halved a channel run. The sign-off took 20.0 minutes and about 122 CPU minutes.
+     - The wake settles at its cause (R3), so the channel run ends at 10.1 us. The channel, pre-trim, DAC settling, noise and gain benches let the truncation error set the step up to 100 or 200 ps, each compared at tt with the run before it. The drawn cells are simulated from an extraction with each device's fingers merged, which halved a channel run. The sign-off took 20.0 minutes and about 122 CPU minutes, and with the model, trim, SAR and flow benches and four planted faults it takes 26.4 minutes and about 163 CPU minutes.
      - doc/notes.md, CPU time of the sign-off run and of each bench.
    * - R3
      - Mismatch samples drifted by up to 11 mV between the MSB decision and the settled output, with a time constant of about 2 us, and calibrated offsets reached 3.8 mV. Only the kindest enable phase and one sign of the DC-block mismatch were run.

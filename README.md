@@ -31,39 +31,48 @@ The model (model/) describes the mixer as a time-varying conductance solved as a
 
 ## Results
 
-Figures are from `.ci/run` on a clean clone of commit 0c9d2b8 with an empty HOME: `signoff run` on signoff/antsubrx.toml (SIGNOFF OPEN, every failure on signoff/pending), signoff/mixer.toml and signoff/tia.toml (both SIGNOFF PASS). Every channel figure simulates the extracted mixer and TIA with the other cells as schematics, except the headroom, which reads the drawn cells' operating points from their schematics (the extraction holds capacitance only). Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
+Figures are from `.ci/run` on a clean clone of commit 39ac4af with an empty HOME: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, each SIGNOFF PASS, with all four planted faults caught. The table is the one in doc/datasheet.md, where the sources and the curves are explained. Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
 
-| Figure | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.62 dB (32.69 dB at tt) | ss_hot | extracted | met |
-| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.24 dB | ss_hot | extracted | met |
-| conversion gain, extracted mixer (mixer configuration) | at least 26 dB | 29.58 dB | ss_hot | extracted | met |
-| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted | met |
-| same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted | met |
-| calibrated output offset | at most 4 mV | 0.90 mV | ss_cold | extracted | met |
-| same, 5 mismatch samples | at most 4 mV | 2.17 mV | tt sample 5 | extracted | met |
-| drift after cal_done, code held | at most 0.3 mV | 0.024 mV | ss_cold | extracted | met |
-| same, 5 mismatch samples | at most 0.3 mV | 0.056 mV | tt sample 1 | extracted | met |
-| largest trim DAC step, output-referred | at most 4 mV | 1.25 mV | ss_cold | schematic | met |
-| same, 10 mismatch samples | at most 4 mV | 1.44 mV | tt sample 6 | schematic | met |
-| comparator offset sigma, 20 samples | at most 2 mV | 0.89 mV | tt | schematic | met |
-| preamp gain | at least 20 | 29.1 | ss_hot | schematic | met |
-| pre-trim output offset sigma, 20 samples | reported | 1.38 mV | tt | extracted | reported |
-| phase margin, differential loop | at least 55 deg | 61.7 deg | ss_hot | extracted | met |
-| phase margin, common-mode loop | at least 55 deg | 73.3 deg | ff_hot | extracted | met |
-| enabled analog supply current | at most 0.6 mA | 0.445 mA | tt | extracted | met |
-| analog power-down current | at most 1.5 uA | 0.0055 uA | ff_hot | extracted | met |
-| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 34.0 dB | ff_hot | extracted | missed |
-| unknown SAR outputs after reset | 0 | 0 | Icarus | logic | met |
-| IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | all | application circuit | met |
-| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.27 mV | ss_cold | extracted | met |
-| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | schematic | met |
-| TIA input impedance at 1 MHz | at most 200 ohm | 134 ohm | ss_cold | extracted | met |
-| output common mode | 0.3 to 0.5 V | 0.335 V | ss_hot | extracted | met |
-| same, 20 mismatch samples | 0.3 to 0.5 V | 0.478 V | tt sample 2 | extracted | met |
-| DRC, LVS of the mixer and the TIA | zero errors, match | clean, match | | layout | met |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.62 dB (32.69 dB at tt) | ss_hot | extracted core |
+| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.24 dB | ss_hot | extracted core |
+| conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 29.58 dB | ss_hot | extracted mixer |
+| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted core |
+| same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted core |
+| calibrated output offset | at most 4 mV | 0.90 mV | ss_cold | extracted core |
+| same, 5 mismatch samples | at most 4 mV | 1.30 mV | tt sample 5 | extracted core |
+| drift after cal_done, code held | at most 0.3 mV | 0.024 mV | ss_cold | extracted core |
+| same, 5 mismatch samples | at most 0.3 mV | 0.052 mV | tt sample 1 | extracted core |
+| trimmed output offset, abs(mean) + 3 sigma, 10,000 model channels | at most 8 mV | 2.84 mV | ff_hot | model |
+| trim range over four pre-trim sigmas, worse direction | at least 1 | 4.67 | ss_hot | transistor draws |
+| largest trim DAC step, output-referred | at most 4 mV | 1.25 mV | ss_cold | schematic |
+| same, 10 mismatch samples | at most 4 mV | 1.44 mV | tt sample 6 | schematic |
+| comparator offset sigma, 20 samples | at most 2 mV | 1.15 mV | tt | schematic |
+| preamp gain at the trip point | at least 20 | 29.1 | ss_hot | schematic |
+| pre-trim output offset sigma, 20 samples | reported | 1.38 mV | tt | extracted core |
+| phase margin, differential loop | at least 55 deg | 61.7 deg | ss_hot | extracted core |
+| phase margin, common-mode loop | at least 55 deg | 73.3 deg | ff_hot | extracted core |
+| enabled analog supply current | at most 0.6 mA | 0.445 mA | tt | extracted core |
+| analog power-down current | at most 1.5 uA | 0.0055 uA | ff_hot | extracted core |
+| model against transistors, conversion gain | at most 1 dB | 0.19 dB | ss_cold | model and extracted core |
+| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.14 dBm | ss_hot | model |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 33.96 dB | ff_hot | extracted core, missed |
+| failures of the SAR bench around the model | 0 | 0 of 10,863 cases | Icarus | RTL and model |
+| unknown SAR outputs after reset | 0 | 0 | Icarus | RTL |
+| SAR setup slack, slow and fast corners, 5% derate | at least 0 ns | 1.27 ns | ss_n40C_1v60 | routed layout |
+| SAR hold slack, same corners | at least 0 ns | 0.18 ns | ff_100C_1v95 | routed layout |
+| SAR routing and antenna violations | 0 | 0 | | routed layout |
+| SAR leakage (reported) | | 1540 nW | ff_100C_1v95 | routed layout |
+| IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | every corner | application circuit |
+| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.27 mV | ss_cold | extracted core |
+| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | schematic |
+| TIA input impedance at 1 MHz | at most 200 ohm | 134 ohm | ss_cold | extracted core |
+| output common mode | 0.3 to 0.5 V | 0.335 V | ss_hot | extracted core |
+| same, 20 mismatch samples | 0.3 to 0.5 V | 0.478 V | tt sample 2 | extracted core |
+| DRC and LVS of the mixer and the TIA | clean, match | clean, match | | layout |
 
-The trim model rows, the model's agreement and linearity, the SAR bench around the model and the OpenROAD flow of the SAR are not built yet, and are listed in signoff/pending.
+The noise figure stretch row is missed and stays on signoff/pending, with three recorded attempts and the analysis in doc/notes.md.
 
 ## Use
 

@@ -1,6 +1,27 @@
-# antsubrx datasheet
+# antsubrx
 
-antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO| with a 200 MHz LO. Each RF pin feeds two nfet_01v8 switches in parallel, whose gates are driven in antiphase by the LO around a DC level set by a diode-connected replica. Their summed conductance peaks twice per LO period, so the RF mixes with 2 f_LO. The switches connect straight to the virtual ground of a fully differential TIA, and no DC current flows through them. A 6-bit current-steering DAC at the virtual ground trims the output offset. On every wake the SAR finds the trim code with the LO running and the RF input terminated, and asserts cal_done.
+antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO| with a 200 MHz LO, in SKY130. Each RF pin feeds two nfet_01v8 switches in parallel, whose gates are driven in antiphase by the LO around a DC level set by a diode-connected replica. Their summed conductance peaks twice per LO period, so the RF mixes with 2 f_LO. The switches connect straight to the virtual ground of a fully differential TIA, and no DC current flows through them. A 6-bit current-steering DAC at the virtual ground trims the output offset. On every wake the SAR finds the trim code with the LO running and the RF input terminated, and asserts cal_done 6.0 us after enable.
+
+## Block diagram
+
+```
+ RF 50 ohm -- LC balun -- C_dc --+-- rf_p -- Msw1 (g_p) || Msw2 (g_n) -- if_p --+-- R_F || C_F --+-- bb_n
+                                 |  IF trap                                    |  Miller OTA    |
+                                 +-- rf_n -- Msw3 (g_p) || Msw4 (g_n) -- if_n --+-- with CMFB ----+-- bb_p
+ LO 0 dBm -- LC balun -- lo_p/lo_n -- C_LO -- g_p/g_n <-- R_G -- vg (replica)    ^ trim DAC       |
+                                                                                 |                preamp, StrongARM
+                                                                          sar_ctrl <--------------+
+```
+
+| Block | Contents |
+|---|---|
+| mixer | switch quad, precharge pair, diode-connected replica, gate resistors (drawn) |
+| lo_input | LO coupling capacitors, 400 ohm termination, gate clamp |
+| tia | two-stage Miller OTA with pfet_01v8_lvt inputs, resistive CMFB, R_F of 16.7 kohm, C_F, C_in (drawn) |
+| trim_dac | 6-bit binary-weighted pfet sources with steering pairs, half-step element, common-mode sink |
+| comparator | two resistively loaded preamp stages, StrongARM latch, SR latch |
+| bias | iref input with its power-down disconnect, vcm reference, 10 uA references |
+| sar_ctrl | enable synchroniser, settling wait, successive approximation, cal_done |
 
 ## Ports
 
@@ -31,7 +52,7 @@ The channel needs the network below on the RF and LO pins. It is the one simulat
 
 The trap returns the IF current made by the switches at under 60 ohm per pin from 1 to 6 MHz, and it is open at DC. Without it the 20 pF blocks alone would be 8 kohm at 1 MHz.
 
-## Calibration
+## Calibration sequence
 
 | Step | Clock cycles of clk_cal |
 |---|---|
@@ -50,8 +71,75 @@ From the rise of en until the edge that sets the MSB trial, a precharge pair in 
 | range | about -35 to +36 mV |
 | half step | 0.56 mV |
 
-The range covers about 25 sigma of the pre-trim offset each way (1.4 mV over 20 samples at tt), and the comparator's own offset (0.9 mV sigma) is what the calibration leaves.
+The range covers about 20 sigma of the pre-trim offset each way, and the comparator's own offset (about 1 mV sigma) is most of what the calibration leaves.
 
-## Performance
+## Characteristics
 
-The measured figures, with their corners and sources, are in the results table of the README.
+Every figure below is from `.ci/run` on a clean clone of commit 39ac4af with an empty HOME, on 2026-12-20: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, all three SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples at tt where the row says so. Under source, "extracted core" means the channel with the extracted mixer and TIA and the other cells as schematics, and "model" means the real-number model with its parameters from block runs that the same bench made at that corner.
+
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.62 dB (32.69 dB at tt) | ss_hot | extracted core |
+| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.24 dB | ss_hot | extracted core |
+| conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 29.58 dB | ss_hot | extracted mixer |
+| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted core |
+| same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted core |
+| calibrated output offset | at most 4 mV | 0.90 mV | ss_cold | extracted core |
+| same, 5 mismatch samples | at most 4 mV | 1.30 mV | tt sample 5 | extracted core |
+| drift after cal_done, code held | at most 0.3 mV | 0.024 mV | ss_cold | extracted core |
+| same, 5 mismatch samples | at most 0.3 mV | 0.052 mV | tt sample 1 | extracted core |
+| trimmed output offset, abs(mean) + 3 sigma, 10,000 model channels | at most 8 mV | 2.84 mV | ff_hot | model |
+| trim range over four pre-trim sigmas, worse direction | at least 1 | 4.67 | ss_hot | transistor draws |
+| largest trim DAC step, output-referred | at most 4 mV | 1.25 mV | ss_cold | schematic |
+| same, 10 mismatch samples | at most 4 mV | 1.44 mV | tt sample 6 | schematic |
+| comparator offset sigma, 20 samples | at most 2 mV | 1.15 mV | tt | schematic |
+| preamp gain at the trip point | at least 20 | 29.1 | ss_hot | schematic |
+| pre-trim output offset sigma, 20 samples | reported | 1.38 mV | tt | extracted core |
+| phase margin, differential loop | at least 55 deg | 61.7 deg | ss_hot | extracted core |
+| phase margin, common-mode loop | at least 55 deg | 73.3 deg | ff_hot | extracted core |
+| enabled analog supply current | at most 0.6 mA | 0.445 mA | tt | extracted core |
+| analog power-down current | at most 1.5 uA | 0.0055 uA | ff_hot | extracted core |
+| model against transistors, conversion gain | at most 1 dB | 0.19 dB | ss_cold | model and extracted core |
+| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.14 dBm | ss_hot | model |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 33.96 dB | ff_hot | extracted core, missed |
+| failures of the SAR bench around the model | 0 | 0 of 10,863 cases | Icarus | RTL and model |
+| unknown SAR outputs after reset | 0 | 0 | Icarus | RTL |
+| SAR setup slack, slow and fast corners, 5% derate | at least 0 ns | 1.27 ns | ss_n40C_1v60 | routed layout |
+| SAR hold slack, same corners | at least 0 ns | 0.18 ns | ff_100C_1v95 | routed layout |
+| SAR routing and antenna violations | 0 | 0 | | routed layout |
+| SAR leakage (reported) | | 1540 nW | ff_100C_1v95 | routed layout |
+| IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | every corner | application circuit |
+| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.27 mV | ss_cold | extracted core |
+| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | schematic |
+| TIA input impedance at 1 MHz | at most 200 ohm | 134 ohm | ss_cold | extracted core |
+| output common mode | 0.3 to 0.5 V | 0.335 V | ss_hot | extracted core |
+| same, 20 mismatch samples | 0.3 to 0.5 V | 0.478 V | tt sample 2 | extracted core |
+| DRC and LVS of the mixer and the TIA | clean, match | clean, match | | layout |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken from .noise at 1 MHz with one switch of each side frozen on, against the source noise of both sidebands carried by the conversion gain. It misses its stretch bound, and doc/notes.md gives the analysis and the attempts. The SAR's leakage is read at the hottest fast Liberty of the kit (100 C), 15 C above the specification's point. The flow does not time strobe against the clock at the gate that makes comp_clk.
+
+## Curves
+
+The curves are made by scripts/datasheet_plots.py from the run folder of the sign-off run of 39ac4af (`make datasheet-plots`), at tt.
+
+![Calibration at tt](calibration.png)
+
+The calibration transient of the channel bench (extracted core) from power-down with the LO running. en rises at 0, the MSB trial is set at 2.5 us, and cal_done rises at 6.0 us. The baseband is the mean over each LO period. The -70 dBm tones at 401 and 406 MHz start at 7.1 us.
+
+![Conversion gain over the band](band.png)
+
+Conversion gain of the model from 401 to 406 MHz at -70 dBm. The channel bench reads 32.69 dB at 401 MHz and 28.93 dB at 406 MHz at tt on the extracted core, against 32.83 dB and 29.10 dB on the model.
+
+![Trimmed offset](trim_histogram.png)
+
+Trimmed output offset of 10,000 model channels through the SAR. Each channel combines a pre-trim offset, a set of DAC bit weights and a comparator offset drawn from the trim bench's own transistor mismatch runs (24, 12 and 12 draws at each corner), so the histogram shows clusters of the shared draws.
+
+![Two-tone response](two_tone.png)
+
+Fundamental and third-order output of the model for two tones at 401.0 and 401.1 MHz, with the 1:1 and 3:1 lines fitted to the measured levels. The third-order terms of the switches and of the TIA come from transistor runs at the same corner.
+
+![Mixer layout](mixer_layout.png)
+
+![TIA layout](tia_layout.png)
+
+The mixer and the TIA as drawn by layout/mixer.tcl and layout/tia.tcl, rendered by scripts/layout_png.py.

@@ -165,6 +165,12 @@ With the nominal DAC, the sweep puts some offsets exactly on a trip point (multi
 ### SAR bench: residual read from the model
 The model's TIA stops refreshing once it is within 1e-4 mV of its final value, and an early bench read residuals 0.0001 mV outside a bound of exactly half a step. The residual bound is now held on the draw's own level, and the baseband must match that level within 0.01 mV.
 
+### Mismatch samples after the comparator redraw
+The comparator's netlist from the wired sheet lists the same devices in another order, so each fixed-seed mismatch sample now falls on other devices. In the sign-off of 39ac4af the comparator offset sigma over its 20 samples reads 1.15 mV (0.89 mV before), and the worst calibrated offset of the five channel samples 1.30 mV (2.17 mV before). The circuit is unchanged (netgen match), so the difference is the spread of a 20-sample estimate.
+
+### Trim draws resampled
+The trim bench draws 24 pre-trim offsets, 12 sets of DAC bit weights and 12 comparator offsets at each corner, and its 10,000 model channels pick among them with a fixed-seed generator. The tails of the trimmed offset are those of the drawn values, not of a fitted distribution. At tt the 12 comparator draws have a sigma of 0.79 mV, against 1.15 mV from the comparator bench's 20 samples. With 1.15 mV in place of 0.79 mV, abs(mean) + 3 sigma of the trimmed offset would be near 3.6 mV against the 8 mV limit (estimated from the remaining sigma of 0.24 mV, not run).
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
@@ -208,18 +214,23 @@ Every row holds at every crossing, with the supplies apart too. Two earlier runs
 
 ## CPU time
 
-The sign-off of commit 0c9d2b8 (.ci/run on a clean clone, empty HOME, 8 cores) took 1,197 s of wall time (20.0 minutes) and 7,295 CPU seconds (user 7,213 s, sys 82 s), about 122 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes; on a 2-core machine it would take a little over an hour. The two runs before it, on commits b0041e8 and afd33de, took 17.1 and 18.1 minutes and 109 and 112 CPU minutes. The sign-off of commit fdb7540, which changes only a comment and one command of no effect in scripts/extract.tcl, took 1,260 s (21.0 minutes) and 7,164 CPU seconds (user 7,077 s, sys 87 s), about 119 CPU minutes, and every figure of the channel configuration came within 0.1% of the run of 0c9d2b8. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each run is one thread, so on the full machine this is close to its CPU time.
+The sign-off of commit 39ac4af (.ci/run on a clean clone, empty HOME, 8 cores), the first with the model, trim, SAR and flow benches and all four planted faults, took 1,584 s of wall time (26.4 minutes) and 9,777 CPU seconds (user 9,589 s, sys 188 s), about 163 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes. At 163 CPU minutes a 2-core machine would need a little over 80 minutes. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each ngspice run is one thread, so on the full machine this is close to its CPU time. The flow runs at all four corners because the logic_leakage row names no corners, and each of its runs uses two threads, so its CPU time is somewhat above its wall time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| channel | 9 | 84.9 |
-| pretrim | 24 | 10.7 |
-| noise | 4 | 9.6 |
-| dac_settle | 4 | 5.6 |
-| gain (mixer configuration) | 4 | 4.3 |
-| comparator | 24 | 3.8 |
+| channel | 9 | 80.4 |
+| flow | 4 | 14.5 |
+| pretrim | 24 | 12.3 |
+| noise | 4 | 10.0 |
+| trim | 4 | 9.4 |
+| trim under the planted DAC fault | 4 | 9.5 |
+| dac_settle | 4 | 6.4 |
+| model | 4 | 5.9 |
+| gain (mixer configuration) | 4 | 4.6 |
+| comparator | 24 | 4.1 |
 | dac | 14 | 3.0 |
+| sar | 1 | 0.7 |
 | stability (both configurations) | 8 | 0.6 |
 | powerdown, tia_zin, headroom, rfport | 13 | 0.3 |
 
-The run before these, on commit 1b36518, took 36.8 minutes and about 256 CPU minutes, 162.5 of them in the channel. Each change was checked at tt against the run before it. The channel run ends at 10.1 us in place of 17 us, with the step set by the truncation error up to 200 ps (23.5 to about 9 CPU minutes on the schematic core). The drawn cells are simulated from scripts/extract.tcl with their fingers merged (a channel run from 14.8 to 9.0 minutes at tt, alone), and the channel deck sets reltol 5e-4 (18% fewer steps). The pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute), the dac_settle bench takes it too (7.5 to 2.7 minutes), and the noise and gain benches take a step up to 100 ps at reltol 3e-4 (3.9 to 1.7 and 2.0 to 1.0 minutes a run).
+The sign-off of commit 0c9d2b8, before these benches, took 1,197 s (20.0 minutes) and 7,295 CPU seconds, about 122 CPU minutes, and that of fdb7540 1,260 s and about 119 CPU minutes. The run before these, on commit 1b36518, took 36.8 minutes and about 256 CPU minutes, 162.5 of them in the channel. Each change was checked at tt against the run before it. The channel run ends at 10.1 us in place of 17 us, with the step set by the truncation error up to 200 ps (23.5 to about 9 CPU minutes on the schematic core). The drawn cells are simulated from scripts/extract.tcl with their fingers merged (a channel run from 14.8 to 9.0 minutes at tt, alone), and the channel deck sets reltol 5e-4 (18% fewer steps). The pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute), the dac_settle bench takes it too (7.5 to 2.7 minutes), and the noise and gain benches take a step up to 100 ps at reltol 3e-4 (3.9 to 1.7 and 2.0 to 1.0 minutes a run).
