@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from ngspice_bench import BenchError, environment, run_deck
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LO_MHZ = 200.0
@@ -46,43 +48,9 @@ IF_MHZ = 1.0
 SETTLING_BAND_MHZ = (0.1, 10.0)
 
 
-class BenchError(Exception):
-    pass
-
-
 def dbm_to_volts(dbm):
     """Peak voltage of a tone of this power across a matched 50 ohm load."""
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
-
-
-def environment():
-    values = {}
-    for name in ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR']:
-        if not os.environ.get(name):
-            raise BenchError('%s is not set' % name)
-        values[name] = os.environ[name]
-    for name in ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST']:
-        if not os.path.isfile(values[name]):
-            raise BenchError('no file %s' % values[name])
-    return values
-
-
-def run_deck(folder, name, text):
-    path = os.path.join(folder, name + '.sp')
-    with open(path, 'w') as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + '.log')
-    with open(log, 'w') as handle:
-        done = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    with open(log) as handle:
-        output = handle.read()
-    if done.returncode != 0:
-        raise BenchError('ngspice failed on %s (exit %d, see %s)' % (name, done.returncode, log))
-    for pattern in [r'^Error', r'error:', r'singular matrix', r'Timestep too small', r'simulation\(s\) aborted']:
-        found = re.search(pattern, output, re.M | re.I)
-        if found:
-            raise BenchError('%s: "%s" in %s' % (name, found.group(0), log))
-    return output
 
 
 def read_table(path, names):

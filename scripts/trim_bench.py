@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+import ngspice_bench
+from ngspice_bench import BenchError, run_deck
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 OFFSET_COPIES = 24
@@ -50,19 +53,8 @@ NOISE_BAND_HZ = (1e3, 10e9)
 NOISE_POINTS_PER_DECADE = 10
 
 
-class BenchError(Exception):
-    pass
-
-
 def environment():
-    values = {}
-    for name in ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD']:
-        if not os.environ.get(name):
-            raise BenchError('%s is not set' % name)
-        values[name] = os.environ[name]
-    for name in ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST']:
-        if not os.path.isfile(values[name]):
-            raise BenchError('no file %s' % values[name])
+    values = ngspice_bench.environment(['SIGNOFF_VDD'])
     values['SIGNOFF_VDDD'] = os.environ.get('SIGNOFF_VDDD', values['SIGNOFF_VDD'])
     return values
 
@@ -85,24 +77,6 @@ def mismatch_header(header_text, seed):
     if not any(re.search(r'\bseed=%d\b' % seed, line) for line in out):
         out.append('.option seed=%d' % seed)
     return '\n'.join(out) + '\n'
-
-
-def run_deck(folder, name, text):
-    path = os.path.join(folder, name + '.sp')
-    with open(path, 'w') as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + '.log')
-    with open(log, 'w') as handle:
-        done = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    with open(log) as handle:
-        output = handle.read()
-    if done.returncode != 0:
-        raise BenchError('ngspice failed on %s (exit %d, see %s)' % (name, done.returncode, log))
-    for pattern in [r'^Error', r'error:', r'singular matrix', r'Timestep too small', r'simulation\(s\) aborted']:
-        found = re.search(pattern, output, re.M | re.I)
-        if found:
-            raise BenchError('%s: "%s" in %s' % (name, found.group(0), log))
-    return output
 
 
 def figures(output, name):

@@ -1,0 +1,37 @@
+import os
+import re
+import subprocess
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(names=()):
+    values = {}
+    for name in ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR'] + list(names):
+        if not os.environ.get(name):
+            raise BenchError('%s is not set' % name)
+        values[name] = os.environ[name]
+    for name in ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST']:
+        if not os.path.isfile(values[name]):
+            raise BenchError('no file %s' % values[name])
+    return values
+
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, name + '.sp')
+    with open(path, 'w') as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + '.log')
+    with open(log, 'w') as handle:
+        done = subprocess.run(['ngspice', '-b', path], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    with open(log) as handle:
+        output = handle.read()
+    if done.returncode != 0:
+        raise BenchError('ngspice failed on %s (exit %d, see %s)' % (name, done.returncode, log))
+    for pattern in [r'^Error', r'error:', r'singular matrix', r'Timestep too small', r'simulation\(s\) aborted']:
+        found = re.search(pattern, output, re.M | re.I)
+        if found:
+            raise BenchError('%s: "%s" in %s' % (name, found.group(0), log))
+    return output
