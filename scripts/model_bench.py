@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
-from ngspice_bench import BenchError, environment, run_deck
+import bench_runner
+from bench_runner import BenchError, environment, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -445,25 +444,11 @@ def model_bench_text(parameters):
 
 
 def run_model(folder, parameters):
-    bench = os.path.join(folder, 'model_tones.sv')
-    with open(bench, 'w') as handle:
-        handle.write(model_bench_text(parameters))
-    sources = [os.path.join(ROOT, 'model', name) for name in sorted(os.listdir(os.path.join(ROOT, 'model')))
-               if name.endswith('.sv')]
-    sources.append(os.path.join(ROOT, 'rtl', 'sar_ctrl.sv'))
-    program = os.path.join(folder, 'model_tones.vvp')
-    log = os.path.join(folder, 'model_tones.log')
-    with open(log, 'w') as handle:
-        done = subprocess.run(['iverilog', '-g2012', '-s', 'model_tones', '-o', program, bench] + sources,
-                              stdout=handle, stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise BenchError('the model did not compile (see %s)' % log)
-        done = subprocess.run(['vvp', '-n', program], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    with open(log) as handle:
-        output = handle.read()
+    output = bench_runner.run_model(folder, 'model_tones', model_bench_text(parameters))
     expected = len(BAND_MHZ) + len(TWO_TONE_DBM)
-    if done.returncode != 0 or re.search(r'FATAL|ERROR', output) or 'segments = %d' % expected not in output:
-        raise BenchError('the model run failed (see %s)' % log)
+    if 'segments = %d' % expected not in output:
+        raise BenchError('the model ran fewer than %d segments (see %s)'
+                         % (expected, os.path.join(folder, 'model_tones.log')))
     return read_segments(os.path.join(folder, 'model_tones.txt'), expected)
 
 

@@ -2,13 +2,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-import ngspice_bench
-from ngspice_bench import BenchError, run_deck
+import bench_runner
+from bench_runner import BenchError, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -54,7 +53,7 @@ NOISE_POINTS_PER_DECADE = 10
 
 
 def environment():
-    values = ngspice_bench.environment(['SIGNOFF_VDD'])
+    values = bench_runner.environment(['SIGNOFF_VDD'])
     values['SIGNOFF_VDDD'] = os.environ.get('SIGNOFF_VDDD', values['SIGNOFF_VDD'])
     return values
 
@@ -510,24 +509,7 @@ def run_model(folder, channels, settling, noise_mv):
     with open(os.path.join(folder, 'channels.txt'), 'w') as handle:
         for row in channels:
             handle.write(' '.join('%.6f' % value for value in row) + '\n')
-    bench = os.path.join(folder, 'trim_channels.sv')
-    with open(bench, 'w') as handle:
-        handle.write(testbench_text(settling, noise_mv))
-    sources = [os.path.join(ROOT, 'model', name) for name in sorted(os.listdir(os.path.join(ROOT, 'model')))
-               if name.endswith('.sv')]
-    sources.append(os.path.join(ROOT, 'rtl', 'sar_ctrl.sv'))
-    program = os.path.join(folder, 'trim_channels.vvp')
-    log = os.path.join(folder, 'trim_channels.log')
-    with open(log, 'w') as handle:
-        done = subprocess.run(['iverilog', '-g2012', '-s', 'trim_channels', '-o', program, bench] + sources,
-                              stdout=handle, stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise BenchError('the model did not compile (see %s)' % log)
-        done = subprocess.run(['vvp', '-n', program], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    with open(log) as handle:
-        output = handle.read()
-    if done.returncode != 0 or re.search(r'FATAL|ERROR', output):
-        raise BenchError('the model run failed (see %s)' % log)
+    output = bench_runner.run_model(folder, 'trim_channels', testbench_text(settling, noise_mv))
     if single(output, 'channels') != len(channels):
         raise BenchError('the model ran %s of %d channels' % (single(output, 'channels'), len(channels)))
     codes, trimmed = [], []

@@ -35,3 +35,27 @@ def run_deck(folder, name, text):
         if found:
             raise BenchError('%s: "%s" in %s' % (name, found.group(0), log))
     return output
+
+
+def run_model(folder, top, text):
+    """Compile a testbench of the channel model with the model and the SAR, and run it in Icarus."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    bench = os.path.join(folder, top + '.sv')
+    with open(bench, 'w') as handle:
+        handle.write(text)
+    sources = [os.path.join(root, 'model', name) for name in sorted(os.listdir(os.path.join(root, 'model')))
+               if name.endswith('.sv')]
+    sources.append(os.path.join(root, 'rtl', 'sar_ctrl.sv'))
+    program = os.path.join(folder, top + '.vvp')
+    log = os.path.join(folder, top + '.log')
+    with open(log, 'w') as handle:
+        done = subprocess.run(['iverilog', '-g2012', '-s', top, '-o', program, bench] + sources,
+                              stdout=handle, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise BenchError('the model did not compile (see %s)' % log)
+        done = subprocess.run(['vvp', '-n', program], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    with open(log) as handle:
+        output = handle.read()
+    if done.returncode != 0 or re.search(r'FATAL|ERROR', output):
+        raise BenchError('the model run failed (see %s)' % log)
+    return output
