@@ -31,7 +31,7 @@ The model (model/) describes the mixer as a time-varying conductance solved as a
 
 ## Results
 
-Figures are from `.ci/run` on a clean clone of commit 39ac4af with an empty HOME: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, each SIGNOFF PASS, with all four planted faults caught. The sign-off of the later commit 5f60829, which changes only the structure of two bench scripts, gave the same figures. The table is the one in doc/datasheet.md, where the sources and the curves are explained. Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
+Figures are from `.ci/run` on a clean clone of commit 39ac4af with an empty HOME: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, each SIGNOFF PASS, with all four planted faults caught. The sign-offs of the later commits 5f60829 and d5f3d18, which change only the structure of two bench scripts, gave the same figures; the last took 26.9 minutes and about 168 CPU minutes. The table is the one in doc/datasheet.md, where the sources and the curves are explained. Worst is over the corners tt, ss_cold, ss_hot and ff_hot, or over the fixed-seed mismatch samples where the row says so.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|

@@ -214,7 +214,7 @@ Every row holds at every crossing, with the supplies apart too. Two earlier runs
 
 ## CPU time
 
-The sign-off of commit 39ac4af (.ci/run on a clean clone, empty HOME, 8 cores), the first with the model, trim, SAR and flow benches and all four planted faults, took 1,584 s of wall time (26.4 minutes) and 9,777 CPU seconds (user 9,589 s, sys 188 s), about 163 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes. At 163 CPU minutes a 2-core machine would need a little over 80 minutes. The sign-off of commit 5f60829, which only moves the deck runner of the model and trim benches into a shared module, took 1,652 s (27.5 minutes) and 10,145 CPU seconds (user 9,956 s, sys 189 s), about 169 CPU minutes, and every figure of the channel configuration came out as in the run of 39ac4af. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each ngspice run is one thread, so on the full machine this is close to its CPU time. The flow runs at all four corners because the logic_leakage row names no corners, and each of its runs uses two threads, so its CPU time is somewhat above its wall time.
+The sign-off of commit 39ac4af (.ci/run on a clean clone, empty HOME, 8 cores), the first with the model, trim, SAR and flow benches and all four planted faults, took 1,584 s of wall time (26.4 minutes) and 9,777 CPU seconds (user 9,589 s, sys 188 s), about 163 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes. At 163 CPU minutes a 2-core machine would need a little over 80 minutes. The sign-off of commit 5f60829, which only moves the deck runner of the model and trim benches into a shared module, took 1,652 s (27.5 minutes) and 10,145 CPU seconds (user 9,956 s, sys 189 s), about 169 CPU minutes, and every figure of the channel configuration came out as in the run of 39ac4af. The sign-off of commit d5f3d18, in which the two bench scripts also share the Icarus run of the model, took 1,613 s (26.9 minutes) and 10,055 CPU seconds (user 9,861 s, sys 194 s), about 168 CPU minutes, with the same figures to the printed precision. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each ngspice run is one thread, so on the full machine this is close to its CPU time. The flow runs at all four corners because the logic_leakage row names no corners, and each of its runs uses two threads, so its CPU time is somewhat above its wall time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
