@@ -45,8 +45,9 @@ ct0 trim0 0 10f
 
 * without tmax ngspice holds the step at the 50 ps output step. Up to 200 ps the truncation
 * error sets it, and at reltol 1e-4 that costs more rejected steps than it saves. Against
-* reltol 3e-4, 5e-4 takes 18% fewer steps and moved the gains by 0.02 dB at tt (doc/notes.md).
-.option reltol=5e-4
+* reltol 1e-4, 5e-4 takes 46% fewer steps and moved the offset and drift by under 0.002 mV at
+* tt; KLU saves another 8% with the same figures (doc/notes.md).
+.option reltol=5e-4 klu
 
 .control
 save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
