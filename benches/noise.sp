@@ -59,6 +59,8 @@ let circuit = onoise_spectrum^2
 let output_nv = onoise_spectrum*1e9
 echo "output_nv = $&output_nv"
 
+* KLU only after the noise analysis, which it breaks
+option klu
 save v(bba_p) v(bba_n)
 tran 50p 2u 0 100p
 let diff = v(bba_p) - v(bba_n)
