@@ -217,9 +217,9 @@ proc placecap {cell x y side top bottom below} {
 
 # devices
 foreach {cell model W L nf} {
-    moffref pfet_01v8 1 0.15 1   mref pfet_01v8 4 1 1   mbld pfet_01v8 1.5 1 1
+    moffref pfet_01v8 1 1 1   mref pfet_01v8 4 1 1   mbld pfet_01v8 1.5 1 1
     mtail pfet_01v8 40 1 10   msrc pfet_01v8 52 1 13   mctail pfet_01v8 4 1 1
-    mld nfet_01v8 22 1 11   mout nfet_01v8_lvt 40 0.5 8   mcmd nfet_01v8 4 1 2
+    mld nfet_01v8_lvt 22 1 11   mout nfet_01v8_lvt 40 0.5 8   mcmd nfet_01v8_lvt 4 1 2
     moffn nfet_01v8 1 0.15 1
 } { mos $cell $model $W $L $nf }
 mos mcm pfet_01v8_lvt 40 1 4 0.9 0 0
@@ -232,11 +232,11 @@ resarr rf 1p41 1.41 35.7 {d {if_p:u -} {if_n:u -} {bb_p:u -} {bb_n:u -} d} {{1 4
 # cm sense, the same pattern; bars 3 and 4 both end on sense
 resarr rs 0p35 0.35 54.5 {d {bb_p:u -} {bb_n:u -} {sense:u -} {- -} d} {{1 4 bot m2} {2 3 bot m1} {3 4 top m1}}
 resarr rz 1p41 1.41 26.4 {d {x_p:u z_p:l} {x_n:u z_n:r} d} {}
-resarr rcm 0p35 0.35 30 {{ctail:u ctail_r:r}} {}
+resarr rcm 0p35 0.35 20 {{ctail:u ctail_r:r}} {}
 mim cap17 17
 mim cap16 16
 mim cap14 14
-mim cap7 7
+mim cap8 8
 
 fresh tia
 # top row: pfets over the channel, bottom edges at y = 30
@@ -310,7 +310,7 @@ foreach {cell side top bottom} {cap16 16 if_p bb_n cap16 16 if_n bb_p cap16 16 i
 }
 set xend $x
 set x [expr {$xright + 2.0}]
-foreach {cell side top bottom} {cap17 17 z_p drv_p cap17 17 z_n drv_n cap14 14 sense bb_p cap14 14 sense bb_n cap7 7 ctail ctail_r} {
+foreach {cell side top bottom} {cap17 17 z_p drv_p cap17 17 z_n drv_n cap14 14 sense bb_p cap14 14 sense bb_n cap8 8 ctail ctail_r} {
     set xc [next $cell]
     placecap $cell $xc [expr {-1.0 - $side / 2.0 - 0.2}] $side $top $bottom 0
 }

@@ -16,9 +16,10 @@ C {ipin.sym} -1300 -440 0 0 {name=p9 lab=en}
 C {ipin.sym} -1300 520 0 0 {name=p10 lab=enb}
 C {iopin.sym} -1300 -560 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -1300 560 0 0 {name=p12 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -440 0 0 {name=MOFFREF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -440 0 0 {name=MOFFREF L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -960 -440 0 1 {name=l1 sig_type=std_logic lab=vdda}
-T {holds the pfet mirrors off} -1240 -420 0 0 0.2 0.2 {}
+T {holds the pfet mirrors off, L=1 so that en
+from a vddd 0.36 V low leaves it off} -1240 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -440 0 0 {name=MREF L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -760 -440 0 1 {name=l2 sig_type=std_logic lab=vdda}
 T {reference diode, 10 uA} -760 -406 0 0 0.2 0.2 {}
@@ -49,11 +50,12 @@ T {lvt pair, body on vdda keeps V_DS up at ff_hot} -620 -166 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 1 {name=MINN L=1 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 160 -200 0 0 {name=l11 sig_type=std_logic lab=vdda}
 T {L=1 for gain, 120 um2 for offset} 220 -166 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MLDP L=1 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 120 0 0 {name=MLDP L=1 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -160 120 0 1 {name=l12 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 1 {name=MLDN L=1 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 120 0 1 {name=MLDN L=1 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 160 120 0 0 {name=l13 sig_type=std_logic lab=vssa}
-T {loads, 5.5 x the cmfb diode} -150 170 0 0 0.2 0.2 {}
+T {loads, 5.5 x the cmfb diode, lvt for
+its lower flicker noise} -150 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -440 120 0 0 {name=MOFFXP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -400 120 0 1 {name=l14 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 440 120 0 1 {name=MOFFXN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -88,15 +90,15 @@ C {lab_pin.sym} 1540 -160 0 1 {name=l22 sig_type=std_logic lab=vdda}
 T {cmfb pair in weak inversion, body on vdda lifts ctail above cm_d} 1540 -126 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -160 0 1 {name=MCMR L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1860 -160 0 0 {name=l23 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 1700 -250 0 0 {name=RCM W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -250 0 0 {name=RCM W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -250 0 0 {name=l24 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -250 0 0 {name=CCM W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {31 kohm between split tails, no DC drop, lower is more accurate and less stable} 1540 -200 0 0 0.2 0.2 {}
-T {98 fF lead for the cm loop} 1800 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 120 0 0 {name=MCMD L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -250 0 0 {name=CCM W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {21 kohm between split tails, no DC drop, lower is more accurate and less stable} 1540 -200 0 0 0.2 0.2 {}
+T {0.13 pF lead for the cm loop} 1800 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 120 0 0 {name=MCMD L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1540 120 0 1 {name=l25 sig_type=std_logic lab=vssa}
-T {diode drives the loads, 2 fingers against 11} 1540 184 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 1 {name=MCMO L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt diode drives the loads, 2 fingers against 11} 1540 184 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 120 0 1 {name=MCMO L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1860 120 0 0 {name=l26 sig_type=std_logic lab=vssa}
 T {balancing diode} 1960 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MOFFCM L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
