@@ -1,8 +1,8 @@
 trim DAC output-referred step, half step and range through the TIA
+.include $ROOT/benches/application.inc
+
 vdda vdda 0 {vdd}
-vvcm vcm 0 0.4
-itia ib_tia 0 10u
-idac ib_dac 0 10u
+vref vref_supply 0 {vdd}
 ven en 0 {vddd}
 venb enb 0 0
 
@@ -16,8 +16,15 @@ bt4 t4 0 v = {vddd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) /
 bt5 t5 0 v = {vddd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 vhalf half 0 0
 
+* bias from the iref source; the mixer's replica current sets vcm as in the channel, and its
+* switches have both ends on vcm, so they leave if_p and if_n alone
+xiref vdda vref_supply iref iref_source
+xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
+xmix vcm vcm vcm vcm vg vg vg vcm ib_mix 0 vdda 0 mixer
+
 xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia
 xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
+rcmp vdda ib_cmp 10k
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 

@@ -11,29 +11,19 @@ from bench_runner import BenchError, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-OFFSET_COPIES = 24
-OFFSET_DECK_COPIES = 4
-DAC_COPIES = 12
-DAC_DECK_COPIES = 4
-COMPARATOR_COPIES = 12
+DRAWS = 48
 CHANNELS = 10000
 CHANNEL_SEED = 20261219
-OFFSET_SEED = 101
-DAC_SEED = 202
-COMPARATOR_SEED = 303
+DRAW_SEED = 101
 
-# bisection window and width of the comparator trip point
+# the comparator's trip point: two operating points give the preamp's zero, then three
+# decisions read the latch's early imbalance, which is linear in the input near the trip
 SEARCH_MV = 6.0
-SEARCH_STEPS = 8
-
-# the DAC sweep: nine segments of one unit, each pin ramped up and down within its own
-DAC_SEGMENTS = 9
-DAC_RAMP_STEP = 0.25
-
-# one decision each, at the first clock edge after the operating point
-CLOCK_EDGE_NS = 5
-DECISION_END_NS = 10
-DECISION_STEP_NS = 0.2
+PROBE_STEP_MV = 0.5
+SHIFT_NA = 20.0
+CLOCK_EDGE_NS = 0.2
+READ_NS = 1.2
+LEAST_SLOPE = 5.0
 
 # the LO's systematic part: mean over whole LO periods after its start-up
 LO_WINDOW_US = (0.5, 1.0)
@@ -123,14 +113,33 @@ def check_draws_differ(name, values, least):
 
 # decks
 
+def probe_subckt(text):
+    '''The channel's analog part with its TIA inputs brought out, for the stimulus of the
+    comparator draws.'''
+    found = re.search(r'^\.subckt\s+antsubrx_analog\b.*?^\.ends\b', text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError('no subcircuit antsubrx_analog')
+    body = found.group(0)
+    for node in ('if_p', 'if_n'):
+        if not re.search(r'\s%s\s' % node, body):
+            raise BenchError('antsubrx_analog has no node %s' % node)
+    lines = body.splitlines()
+    last = 0
+    while last + 1 < len(lines) and lines[last + 1].startswith('+'):
+        last += 1
+    lines[last] += ' if_p if_n'
+    lines[0] = re.sub(r'antsubrx_analog', 'analog_probe', lines[0], count=1, flags=re.I)
+    return '\n'.join(lines) + '\n'
+
+
 CHANNEL_COPY = '''
-.subckt channel_copy bb_p bb_n lo_p lo_n t5 t4 t3 t2 t1 t0 half vdda vref_supply
+.subckt channel_copy bb_p bb_n if_p if_n lo_p lo_n t5 t4 t3 t2 t1 t0 half clk pre_en vdda vref_supply
 vrf rf_src 0 0
 rrf rf_src rf_in 50
 xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
-xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 0 0 cmp_out bb_p bb_n vdda 0 antsubrx_analog
+xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 clk pre_en cmp_out bb_p bb_n vdda 0 if_p if_n analog_probe
 ven en 0 {vdd}
 venb enb 0 0
 cbp bb_p 0 2p
@@ -138,65 +147,267 @@ cbn bb_n 0 2p
 .ends
 '''
 
-SUPPLIES = '''
-vdda vdda 0 {vdd}
-vref vref_supply 0 {vdd}
-vt5 t5 0 {vdd}
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vhalf half 0 {vdd}
-'''
+# trim code and half step of every operating point: mid-scale, as the SAR holds it before the MSB
+MID_CODE = 32
+MID_HALF = 1
+
+PINS = ['t%d' % bit for bit in range(6)] + ['half']
 
 
 def includes(header, netlist):
     return ('.include %s\n.include %s\n.include %s/benches/application.inc\n'
-            '.include %s/spice/antsubrx_analog.spice\n' % (header, netlist, ROOT, ROOT))
+            % (header, netlist, ROOT))
 
 
-def offset_deck(header, netlist, copies):
-    lines = ['antsubrx pre-trim offset draws, one operating point of %d channel copies' % copies,
-             includes(header, netlist), CHANNEL_COPY, SUPPLIES,
-             'vlo_p lo_p 0 0', 'vlo_n lo_n 0 0']
+def pin_levels(code, half):
+    return [(code >> bit) & 1 for bit in range(6)] + [half]
+
+
+def copies_text(header, netlist, copies, analog):
+    lines = [includes(header, netlist), analog, CHANNEL_COPY,
+             'vdda vdda 0 {vdd}', 'vref vref_supply 0 {vdd}', 'vpre pre_en 0 {vddd}',
+             'vlo_p lo_p 0 0', 'vlo_n lo_n 0 0',
+             'vclk clk_src 0 pulse(0 {vddd} %gn 0.1n 0.1n 250n 500n)' % CLOCK_EDGE_NS]
+    for pin, level in zip(PINS, pin_levels(MID_CODE, MID_HALF)):
+        lines.append('v%s %s 0 %s' % (pin, pin, '{vddd}' if level else '0'))
     for k in range(copies):
-        lines.append('xc%d bbp%d bbn%d lo_p lo_n t5 t4 t3 t2 t1 t0 half vdda vref_supply channel_copy' % (k, k, k))
-    lines += ['.control', 'op']
+        lines += ['rclk%d clk_src clk%d 100' % (k, k),
+                  'iinp%d 0 ifp%d dc 0' % (k, k), 'iinn%d ifn%d 0 dc 0' % (k, k),
+                  'xc%d bbp%d bbn%d ifp%d ifn%d lo_p lo_n t5 t4 t3 t2 t1 t0 half clk%d pre_en vdda vref_supply '
+                  'channel_copy' % (k, k, k, k, k, k)]
+    # the latch holds a low decision, as after a trial that went low
+    lines.append('.ic ' + ' '.join('v(xc%d.xana.xcmp.q)=0 v(xc%d.xana.xcmp.qb)={vddd}' % (k, k)
+                                   for k in range(copies)))
+    return lines
+
+
+def nominal_deck(header, netlist, analog):
+    '''One copy without mismatch, whose operating point starts every draw deck.'''
+    lines = ['antsubrx nominal operating point of the draw decks'] + copies_text(header, netlist, 1, analog)
+    lines += ['.control', 'op', 'set width=400', 'print all', '.endc', '.end', '']
+    return '\n'.join(lines)
+
+
+def node_values(output):
+    '''Node voltages of copy 0 from print all, by name within the copy.'''
+    values = {}
+    for name, value in re.findall(r'^(\S+) = (\S+)$', output, re.M):
+        if name.startswith('xc0.') and '#' not in name:
+            inner = name[len('xc0.'):]
+        elif name in ('bbp0', 'bbn0', 'ifp0', 'ifn0', 'clk0'):
+            inner = ':' + name[:-1]
+        else:
+            continue
+        try:
+            values[inner] = float(value)
+        except ValueError:
+            raise BenchError('node %s is not a number: %s' % (name, value))
+    if len(values) < 20 or ':bbp' not in values:
+        raise BenchError('the nominal operating point lists %d nodes' % len(values))
+    return values
+
+
+def nodeset_lines(values, copies):
+    '''Without a starting point every operating point of the copies went through gmin
+    stepping (about 770 iterations for four); from the nominal one it takes about 15.'''
+    lines = []
     for k in range(copies):
-        lines.append('let d%d = (v(bbp%d) - v(bbn%d)) * 1e3' % (k, k, k))
-        lines.append('echo "offset %d = $&d%d"' % (k, k))
+        for inner, value in sorted(values.items()):
+            node = '%s%d' % (inner[1:], k) if inner.startswith(':') else 'xc%d.%s' % (k, inner)
+            lines.append('.nodeset v(%s)=%.9g' % (node, value))
+    return lines
+
+
+def source_name(copy, device):
+    return '@m.xc%d.xana.xdac.%s.msky130_fd_pr__pfet_01v8[id]' % (copy, device)
+
+
+# each bit's unit source, and the second device of the half-step element
+SOURCES = ['xmu%d_0' % bit for bit in range(6)] + ['xmh1']
+
+
+def draw_deck(header, netlist, copies, analog, values):
+    """Pre-trim offset, DAC source currents, TIA transimpedance and comparator trip of each copy."""
+    lines = ['antsubrx mismatch draws, %d channel copies' % copies]
+    lines += copies_text(header, netlist, copies, analog)
+    lines += nodeset_lines(values, copies)
+    shift = SHIFT_NA * 1e-9
+    ks = range(copies)
+    lines.append('.control')
+
+    # working values live in the constant plot, which outlasts every analysis
+    for k in ks:
+        lines += ['let %s_%d = 0' % (name, k) for name in ('bb0', 'y0', 'gain', 'current', 'xa', 'xb', 'da', 'db')]
+
+    def diff(k):
+        return '(v(bbp%d) - v(bbn%d))' % (k, k)
+
+    def preamp(k):
+        return '(v(xc%d.xana.xcmp.ya) - v(xc%d.xana.xcmp.yb))' % (k, k)
+
+    def latch(k):
+        return '(v(xc%d.xana.xcmp.ln)[length(time) - 1] - v(xc%d.xana.xcmp.lp)[length(time) - 1])' % (k, k)
+
+    def set_current(k, expression):
+        return ['let current_%d = %s' % (k, expression),
+                'alter iinp%d dc = $&current_%d' % (k, k), 'alter iinn%d dc = $&current_%d' % (k, k)]
+
+    # pre-trim offset and the DAC's source currents at mid-scale
+    saved = ['v(bbp%d) v(bbn%d) v(xc%d.xana.xcmp.ya) v(xc%d.xana.xcmp.yb)' % (k, k, k, k) for k in ks]
+    saved += [source_name(k, device) for k in ks for device in SOURCES]
+    lines += ['save ' + ' '.join(saved), 'op']
+    for k in ks:
+        lines += ['let bb0_%d = %s' % (k, diff(k)), 'let y0_%d = %s' % (k, preamp(k)),
+                  'let out = bb0_%d * 1e3' % k, 'echo "mid %d = $&out"' % k, 'echo "preamp %d = $&y0_%d"' % (k, k)]
+        for device in SOURCES:
+            lines += ['let out = %s' % source_name(k, device), 'echo "%s %d = $&out"' % (device, k)]
+
+    # a current into one TIA input and out of the other gives the transimpedance that turns
+    # each source current into its step, and the preamp's zero
+    for k in ks:
+        lines += set_current(k, '%g' % shift)
+    lines.append('op')
+    for k in ks:
+        lines += ['let gain_%d = (%s - bb0_%d) / %g' % (k, diff(k), k, shift),
+                  'let out = %s' % preamp(k), 'echo "shifted %d = $&out"' % k,
+                  'let out = %s' % diff(k), 'echo "shifted_bb %d = $&out"' % k,
+                  'let xa_%d = bb0_%d - y0_%d * (%s - bb0_%d) / (%s - y0_%d) - %g'
+                  % (k, k, k, diff(k), k, preamp(k), k, PROBE_STEP_MV * 1e-3)]
+
+    # three decisions, each read at the same time after its clock edge
+    probes = ' '.join('v(bbp%d) v(bbn%d) v(xc%d.xana.xcmp.ln) v(xc%d.xana.xcmp.lp)' % (k, k, k, k) for k in ks)
+
+    def decision(label, targets):
+        out = []
+        for k in ks:
+            out += set_current(k, '(%s - bb0_%d) / gain_%d' % (targets(k), k, k))
+        out += ['save ' + probes, 'tran 0.02n %gn 0 0.05n' % READ_NS]
+        for k in ks:
+            out += ['let out = %s[0] * 1e3' % diff(k), 'echo "%s_input %d = $&out"' % (label, k),
+                    'let out = %s * 1e3' % latch(k), 'echo "%s_latch %d = $&out"' % (label, k)]
+        return out
+
+    lines += decision('a', lambda k: 'xa_%d' % k)
+    lines += ['let xa_%d = %s[0]' % (k, diff(k)) for k in ks] + ['let da_%d = %s' % (k, latch(k)) for k in ks]
+    lines += ['destroy all']
+    lines += decision('b', lambda k: 'xa_%d + %g' % (k, 2 * PROBE_STEP_MV * 1e-3))
+    lines += ['let xb_%d = %s[0]' % (k, diff(k)) for k in ks] + ['let db_%d = %s' % (k, latch(k)) for k in ks]
+    lines += ['destroy all']
+    lines += decision('c', lambda k: '(xa_%d - da_%d * (xb_%d - xa_%d) / (db_%d - da_%d))' % (k, k, k, k, k, k))
     lines += ['.endc', '.end', '']
     return '\n'.join(lines)
 
 
-def lo_deck(header, netlist):
+def draw_results(output, copies):
+    names = ['mid', 'preamp', 'shifted', 'shifted_bb'] + SOURCES + \
+        ['%s_%s' % (label, kind) for label in 'abc' for kind in ('input', 'latch')]
+    results = {}
+    for name in names:
+        results[name] = figures(output, name)
+        if len(results[name]) != copies:
+            raise BenchError('%d values of %s for %d copies' % (len(results[name]), name, copies))
+    return results
+
+
+def dac_steps(results):
+    """Per copy, the six bit steps, the half step and the range each way from mid-scale, in mV.
+    Each step is its source's current times the TIA's transimpedance, because the loop holds
+    both outputs at the virtual ground whichever side a source is steered to."""
+    transimpedance = (results['shifted_bb'] - results['mid'] * 1e-3) / (SHIFT_NA * 1e-9)
+    if np.any(transimpedance <= 0):
+        raise BenchError('the TIA does not turn an input current into an output step')
+    currents = np.column_stack([results[device] for device in SOURCES])
+    steps = np.abs(currents) * transimpedance[:, None] * 1e3
+    weights, half = steps[:, :6], steps[:, 6]
+    return weights, half, weights[:, :5].sum(axis=1) + half, weights[:, 5] - half
+
+
+def comparator_trips(results):
+    '''The input at which the latch's imbalance is zero, from the decision nearest to it
+    and the one of the first two on the other side.'''
+    inputs = np.column_stack([results['%s_input' % label] for label in 'abc'])
+    latch = np.column_stack([results['%s_latch' % label] for label in 'abc'])
+    trips = []
+    for x, d in zip(inputs, latch):
+        slope = (d[1] - d[0]) / (x[1] - x[0])
+        if not (np.isfinite(slope) and abs(slope) > LEAST_SLOPE):
+            raise BenchError('the latch does not follow its input (%.3g mV per mV)' % slope)
+        other = 0 if np.sign(d[0]) != np.sign(d[2]) else 1
+        if np.sign(d[other]) == np.sign(d[2]) and d[2] != 0:
+            other = int(np.argmin(np.abs(d[:2])))
+        if x[other] == x[2]:
+            trips.append(x[2])
+            continue
+        local = (d[2] - d[other]) / (x[2] - x[other])
+        if np.sign(local) != np.sign(slope):
+            raise BenchError('the latch imbalance is not monotonic near the trip point')
+        trips.append(x[2] - d[2] / local)
+    trips = np.array(trips)
+    if np.any(np.abs(trips) > SEARCH_MV):
+        raise BenchError('a comparator trip point is beyond %g mV' % SEARCH_MV)
+    return trips
+
+
+# ngspice's hsa mode, which the sign-off's start-up file sets, parses the copies about four
+# times faster than its own mode, but sends every operating point of a DC sweep to gmin
+# stepping; the draws take single operating points from a nodeset instead of a sweep.
+# The noise deck runs in ngspice's own mode.
+PLAIN_INIT = 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n'
+
+
+def plain_init(folder):
+    path = os.path.join(folder, 'plain_init')
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, '.spiceinit'), 'w') as handle:
+        handle.write(PLAIN_INIT)
+    return path
+
+
+def read_step(path):
+    if not os.path.isfile(path):
+        raise BenchError('no step file %s' % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
+    if header[1:] != ['step_mv'] or data.shape[1] != 2 or data.shape[0] < 100:
+        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
+    if not np.all(np.isfinite(data)):
+        raise BenchError('%s holds a value that is not finite' % path)
+    return data
+
+
+def lo_deck(header, netlist, analog):
     """One nominal channel: the operating point, then the LO running from it, and a DAC step
     at the end of the averaging window."""
     start, stop = LO_WINDOW_US
-    step_pin = 'vt%d t%d 0 0' % (STEP_BIT, STEP_BIT)
-    supplies = SUPPLIES.replace(step_pin, 'vt%d t%d 0 pulse(0 {vdd} %gu 1n 1n 1 2)' % (STEP_BIT, STEP_BIT, stop))
-    if supplies == SUPPLIES:
-        raise BenchError('no pin t%d to step' % STEP_BIT)
     lines = ['antsubrx systematic offset of the running LO and DAC settling, nominal channel',
-             includes(header, netlist), CHANNEL_COPY, supplies,
-             'vlo lo_src 0 sin(0 0.632 200meg)', 'rlo lo_src lo_in 50', 'xlobal lo_in lo_p lo_n lo_balun',
-             'xc0 bbp0 bbn0 lo_p lo_n t5 t4 t3 t2 t1 t0 half vdda vref_supply channel_copy',
-             '.option reltol=3e-4',
-             '.control',
-             'op',
-             'let still = (v(bbp0) - v(bbn0)) * 1e3',
-             'echo "still_mv = $&still"',
-             'save v(bbp0) v(bbn0)',
-             'tran 50p %gu 0 200p' % STEP_END_US,
-             'let diff = v(bbp0) - v(bbn0)',
-             'meas tran running avg diff from=%gu to=%gu' % (start, stop),
-             'let running_mv = running * 1e3',
-             'echo "running_mv = $&running_mv"',
-             'linearize',
-             'let step_mv = (v(bbp0) - v(bbn0)) * 1e3',
-             'set wr_singlescale', 'set wr_vecnames', 'wrdata lo_step.txt step_mv',
-             '.endc', '.end', '']
+             includes(header, netlist), analog, CHANNEL_COPY,
+             'vdda vdda 0 {vdd}', 'vref vref_supply 0 {vdd}', 'vpre pre_en 0 {vddd}', 'vclk clk 0 0']
+    for pin, level in zip(PINS, pin_levels(MID_CODE, MID_HALF)):
+        if pin == 't%d' % STEP_BIT:
+            lines.append('v%s %s 0 pulse(0 {vddd} %gu 1n 1n 1 2)' % (pin, pin, stop))
+        else:
+            lines.append('v%s %s 0 %s' % (pin, pin, '{vddd}' if level else '0'))
+    lines += ['vlo lo_src 0 sin(0 0.632 200meg)', 'rlo lo_src lo_in 50', 'xlobal lo_in lo_p lo_n lo_balun',
+              'xc0 bbp0 bbn0 ifp0 ifn0 lo_p lo_n t5 t4 t3 t2 t1 t0 half clk pre_en vdda vref_supply channel_copy',
+              '.option reltol=3e-4',
+              '.control',
+              'op',
+              'let still = (v(bbp0) - v(bbn0)) * 1e3',
+              'echo "still_mv = $&still"',
+              'save v(bbp0) v(bbn0)',
+              'tran 50p %gu 0 200p' % STEP_END_US,
+              'let diff = v(bbp0) - v(bbn0)',
+              'meas tran running avg diff from=%gu to=%gu' % (start, stop),
+              'let running_mv = running * 1e3',
+              'echo "running_mv = $&running_mv"',
+              'linearize',
+              'let step_mv = (v(bbp0) - v(bbn0)) * 1e3',
+              'set wr_singlescale', 'set wr_vecnames', 'wrdata lo_step.txt step_mv',
+              '.endc', '.end', '']
     return '\n'.join(lines)
 
 
@@ -236,15 +447,20 @@ def settling_ns(time_s, output_mv, step_s):
 
 
 def noise_deck(header, netlist, vddd):
-    """The preamp at its trip point with the latch in reset. ngspice has no periodic noise
-    analysis, so the comparator's noise is an estimate from the preamp's .noise alone, and
-    the latch's own noise, divided by the preamp gain, is left out."""
+    """The preamp at its trip point with the latch in reset, fed from the bias cell. ngspice
+    has no periodic noise analysis, so the comparator's noise is an estimate from the
+    preamp's .noise alone, and the latch's own noise, divided by the preamp gain, is left out."""
     low, high = NOISE_BAND_HZ
     return '\n'.join([
-        'antsubrx comparator preamp noise', '.include %s\n.include %s' % (header, netlist),
-        'vdda vdda 0 {vdd}', 'vpre pre_en 0 %g' % vddd, 'vclk clk 0 0', 'iref ib 0 10u',
-        'vcm cm 0 0.4', 'vin inp cm dc 0 ac 1',
-        'xcmp inp cm clk pre_en out ib vdda 0 comparator',
+        'antsubrx comparator preamp noise', includes(header, netlist),
+        'vdda vdda 0 {vdd}', 'vref vref_supply 0 {vdd}', 'ven en 0 {vdd}', 'venb enb 0 0',
+        'vpre pre_en 0 %g' % vddd, 'vclk clk 0 0',
+        'xiref vdda vref_supply iref iref_source',
+        'xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias',
+        'xmix vcm vcm vcm vcm vg vg vg vcm ib_mix 0 vdda 0 mixer',
+        'rtia vdda ib_tia 100k', 'rdac vdda ib_dac 100k',
+        'vin inp vcm dc 0 ac 1',
+        'xcmp inp vcm clk pre_en out ib_cmp vdda 0 comparator',
         '.control',
         'noise v(xcmp.ya, xcmp.yb) vin dec %d %g %g' % (NOISE_POINTS_PER_DECADE, low, high),
         'setplot noise1',
@@ -254,156 +470,6 @@ def noise_deck(header, netlist, vddd):
         'let output_uv = onoise_total * 1e6',
         'echo "output_noise_uv = $&output_uv"',
         '.endc', '.end', ''])
-
-
-def dac_deck(header, netlist, copies, vddd):
-    """One smooth sweep: each bit alone, the half step, code 32 with the half step, code 63."""
-    lines = ['antsubrx trim DAC draws through the TIA, one DC sweep of %d copies' % copies,
-             '.include %s\n.include %s' % (header, netlist),
-             'vdda vdda 0 {vdd}', 'vvcm vcm 0 0.4', 'ven en 0 {vddd}', 'venb enb 0 0',
-             'vramp ramp 0 0']
-
-    # a pin is high at the middle of its segments and low at their ends, so that
-    # every point starts from a close solution
-    segments = {'t%d' % bit: [bit] for bit in range(6)}
-    segments['half'] = [6, 7]
-    segments['t5'].append(7)
-    for bit in range(6):
-        segments['t%d' % bit].append(8)
-    for pin, starts in segments.items():
-        terms = ' + '.join('max(0, 1 - 2 * abs(v(ramp) - %g))' % (start + 0.5) for start in starts)
-        lines.append('b%s %s 0 v = {vddd} * (%s)' % (pin, pin, terms))
-
-    for k in range(copies):
-        lines += ['itia%d ib_tia%d 0 10u' % (k, k), 'idac%d ib_dac%d 0 10u' % (k, k),
-                  'xtia%d ifp%d ifn%d bbp%d bbn%d bbp%d bbn%d vcm ib_tia%d en enb vdda 0 tia'
-                  % (k, k, k, k, k, k, k, k),
-                  'xdac%d t0 t1 t2 t3 t4 t5 half ifp%d ifn%d ib_dac%d en enb vdda 0 trim_dac' % (k, k, k, k),
-                  'cbp%d bbp%d 0 2p' % (k, k), 'cbn%d bbn%d 0 2p' % (k, k)]
-    lines += ['.control', 'dc vramp 0 %g %g' % (DAC_SEGMENTS, DAC_RAMP_STEP)]
-    names = ['v(t%d)' % bit for bit in range(6)] + ['v(half)'] + ['out%d' % k for k in range(copies)]
-    for k in range(copies):
-        lines.append('let out%d = (v(bbp%d) - v(bbn%d)) * 1e3' % (k, k, k))
-    lines += ['set wr_singlescale', 'set wr_vecnames', 'wrdata dac_sweep.txt ' + ' '.join(names),
-              '.endc', '.end', '']
-    return '\n'.join(lines)
-
-
-def comparator_deck(header, netlist, copies, vddd):
-    """Each copy bisects its own trip point; every step is one transient of all copies."""
-    lines = ['antsubrx comparator offset draws by bisection, %d copies' % copies,
-             '.include %s\n.include %s' % (header, netlist),
-             'vdda vdda 0 {vdd}', 'vpre pre_en 0 {vddd}', 'vcm cm 0 0.4',
-             'vclk clk_src 0 pulse(0 {vddd} %gn 0.1n 0.1n 250n 500n)' % CLOCK_EDGE_NS]
-    for k in range(copies):
-        lines += ['iref%d ib%d 0 10u' % (k, k),
-                  'vdp%d inp%d cm 0' % (k, k), 'vdn%d cm inn%d 0' % (k, k),
-                  'rclk%d clk_src clk%d 100' % (k, k),
-                  'xcmp%d inp%d inn%d clk%d pre_en out%d ib%d vdda 0 comparator' % (k, k, k, k, k, k),
-                  'cout%d out%d 0 5f' % (k, k)]
-    # the latch starts low so that a decision for inp > inn shows as a rising edge
-    lines.append('.ic ' + ' '.join('v(xcmp%d.q)=0 v(xcmp%d.qb)={vddd}' % (k, k) for k in range(copies)))
-    lines += ['.control']
-    for k in range(copies):
-        lines += ['let low%d = %g' % (k, -SEARCH_MV * 1e-3), 'let high%d = %g' % (k, SEARCH_MV * 1e-3)]
-    lines.append('let level = %g' % (vddd / 2))
-    lines.append('repeat %d' % SEARCH_STEPS)
-    for k in range(copies):
-        lines += ['let half%d = (low%d + high%d) / 4' % (k, k, k),
-                  'alter vdp%d dc = $&half%d' % (k, k), 'alter vdn%d dc = $&half%d' % (k, k)]
-    lines.append('tran %gn %gn' % (DECISION_STEP_NS, DECISION_END_NS))
-    for k in range(copies):
-        lines += ['let last%d = v(out%d)[length(v(out%d)) - 1]' % (k, k, k),
-                  'if last%d gt level' % k, 'let high%d = 2 * half%d' % (k, k),
-                  'else', 'let low%d = 2 * half%d' % (k, k), 'end']
-    lines += ['destroy all', 'end']
-    for k in range(copies):
-        lines += ['let trip%d = (low%d + high%d) / 2 * 1e3' % (k, k, k), 'echo "trip %d = $&trip%d"' % (k, k)]
-    lines += ['.endc', '.end', '']
-    return '\n'.join(lines)
-
-
-# ngspice's hsa mode, which the sign-off's start-up file sets, sends every point of the
-# DAC sweep and every comparator operating point to gmin stepping (about 600 iterations a
-# point); those two decks run in ngspice's own mode, whose nominal operating point agrees
-# within a microvolt
-PLAIN_INIT = 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n'
-
-
-def plain_init(folder):
-    path = os.path.join(folder, 'plain_init')
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, '.spiceinit'), 'w') as handle:
-        handle.write(PLAIN_INIT)
-    return path
-
-
-def read_sweep(path, copies):
-    if not os.path.isfile(path):
-        raise BenchError('no sweep file %s' % path)
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
-    wanted = ['v(t%d)' % bit for bit in range(6)] + ['v(half)'] + ['out%d' % k for k in range(copies)]
-    if header[1:] != wanted or data.shape[1] != len(header):
-        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
-    if data.shape[0] != round(DAC_SEGMENTS / DAC_RAMP_STEP) + 1:
-        raise BenchError('%s has %d points' % (path, data.shape[0]))
-    return data
-
-
-def read_step(path):
-    if not os.path.isfile(path):
-        raise BenchError('no step file %s' % path)
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
-    if header[1:] != ['step_mv'] or data.shape[1] != 2 or data.shape[0] < 100:
-        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
-    if not np.all(np.isfinite(data)):
-        raise BenchError('%s holds a value that is not finite' % path)
-    return data
-
-
-def dac_draws(data, vddd):
-    """Per copy: the six bit steps, the half step and the full range, in mV."""
-    ramp = data[:, 0]
-    pins = data[:, 1:8] > vddd / 2
-    outputs = data[:, 8:]
-
-    def at(point):
-        index = int(np.argmin(np.abs(ramp - point)))
-        if abs(ramp[index] - point) > DAC_RAMP_STEP / 4:
-            raise BenchError('the sweep has no point at %g' % point)
-        return index
-
-    def expect(point, high):
-        index = at(point)
-        if list(pins[index]) != high:
-            raise BenchError('the pins at %g read %s' % (point, pins[index].astype(int)))
-        return outputs[index]
-
-    off = [False] * 7
-    weights = []
-    for bit in range(6):
-        high = list(off)
-        high[bit] = True
-        base = (expect(bit, off) + expect(bit + 1, off)) / 2
-        weights.append(expect(bit + 0.5, high) - base)
-    half_on = list(off)
-    half_on[6] = True
-    half = (expect(6, off) + expect(7, off)) / 2 - expect(6.5, half_on)
-    mid = [False] * 5 + [True, True]
-    mid_half = expect(7.5, mid)
-    full = expect(8.5, [True] * 6 + [False])
-    zero = expect(8, off)
-    return np.array(weights).T, half, full - mid_half, mid_half - zero
 
 
 def trim_figures(trimmed_mv, pretrim_mv, up_mv, down_mv):
@@ -540,17 +606,35 @@ def main():
             handle.write(mismatch_header(header_text, seed))
         return path
 
-    # pre-trim offset: operating points of channel copies, a few to a deck (the parse
-    # grows faster than the copy count), each deck with a seed of its own
-    offsets = []
-    for deck in range(OFFSET_COPIES // OFFSET_DECK_COPIES):
-        seed = OFFSET_SEED + deck
-        output = run_deck(folder, 'offset_%d' % deck, offset_deck(header_for(seed), netlist, OFFSET_DECK_COPIES))
-        offsets.extend(figures(output, 'offset'))
-    offsets = np.array(offsets)
+    with open(os.path.join(ROOT, 'spice', 'antsubrx_analog.spice')) as handle:
+        analog = probe_subckt(handle.read())
+
+    # every draw deck starts from the nominal operating point
+    output = run_deck(folder, 'nominal', nominal_deck(values['SIGNOFF_HEADER'], netlist, analog))
+    start = node_values(output)
+
+    # one channel copy to a deck, each with a seed of its own: the cost of a deck grows
+    # faster than its copy count (one copy about 2 s, four about 19 s at tt)
+    parts = []
+    for draw in range(DRAWS):
+        text = draw_deck(header_for(DRAW_SEED + draw), netlist, 1, analog, start)
+        parts.append(draw_results(run_deck(folder, 'draw_%d' % draw, text), 1))
+    results = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+
+    offsets = results['mid']
     check_draws_differ('pre-trim offset (mV)', offsets, 1e-3)
 
-    output = run_deck(folder, 'lo_running', lo_deck(values['SIGNOFF_HEADER'], netlist))
+    weights, half, up, down = dac_steps(results)
+    for bit in range(6):
+        check_draws_differ('DAC bit %d step (mV)' % bit, weights[:, bit], 1e-5)
+    check_draws_differ('DAC half step (mV)', half, 1e-6)
+    if np.any(weights <= 0) or np.any(half <= 0):
+        raise BenchError('a DAC step is not positive')
+
+    trips = comparator_trips(results)
+    check_draws_differ('comparator offset (mV)', trips, 1e-3)
+
+    output = run_deck(folder, 'lo_running', lo_deck(values['SIGNOFF_HEADER'], netlist, analog))
     systematic = single(output, 'running_mv') - single(output, 'still_mv')
     print('note: the running LO moves the nominal offset by %.4f mV' % systematic)
     pretrim = offsets + systematic
@@ -566,32 +650,6 @@ def main():
     print('note: comparator noise %.4f mV rms at the input, estimated from the preamp\'s .noise (gain %.2f)'
           % (noise_mv, single(output, 'preamp_gain')))
 
-    sweeps = []
-    for deck in range(DAC_COPIES // DAC_DECK_COPIES):
-        name = 'dac_%d' % deck
-        text = dac_deck(header_for(DAC_SEED + deck), netlist, DAC_DECK_COPIES, vddd)
-        run_deck(folder, name, text.replace('dac_sweep.txt', name + '.txt'))
-        sweeps.append(dac_draws(read_sweep(os.path.join(folder, name + '.txt'), DAC_DECK_COPIES), vddd))
-    weights, half, up, down = (np.concatenate(part) for part in zip(*sweeps))
-    for bit in range(6):
-        check_draws_differ('DAC bit %d step (mV)' % bit, weights[:, bit], 1e-5)
-    check_draws_differ('DAC half step (mV)', half, 1e-6)
-    if np.any(weights <= 0) or np.any(half <= 0):
-        raise BenchError('a DAC step is not positive')
-
-    # the weights are taken about code 0; the virtual ground holds every source at the same
-    # voltage at any code, which the sum of the steps against the full range confirms
-    superposition = max(np.max(np.abs(up - weights[:, :5].sum(axis=1) - half)),
-                        np.max(np.abs(down - weights[:, 5] + half)))
-    print('note: DAC steps about code 0 add up to the range about mid-scale within %.3g mV' % superposition)
-
-    output = run_deck(folder, 'comparator', comparator_deck(header_for(COMPARATOR_SEED), netlist,
-                                                             COMPARATOR_COPIES, vddd))
-    trips = figures(output, 'trip')
-    if np.any(np.abs(trips) > SEARCH_MV * (1 - 2.0 ** -SEARCH_STEPS)):
-        raise BenchError('a comparator trip point is at the edge of the search')
-    check_draws_differ('comparator offset (mV)', trips, 1e-3)
-
     # channels combine one draw of each kind
     generator = np.random.default_rng(CHANNEL_SEED)
     pick_offset = generator.integers(0, len(pretrim), CHANNELS)
@@ -605,11 +663,19 @@ def main():
         for value in trimmed:
             handle.write('%.6f\n' % value)
 
-    results = trim_figures(trimmed, pretrim, up, down)
+    figures_out = trim_figures(trimmed, pretrim, up, down)
     print('note: codes %d to %d; DAC range %.2f mV up and %.2f mV down at worst'
           % (codes.min(), codes.max(), up.min(), down.min()))
-    for name, value in results.items():
+    for name, value in figures_out.items():
         print('%s = %.6g' % (name, value))
+
+    # the spread of each draw set, beside the figures it feeds
+    print('comparator_sigma_mv = %.6g' % np.std(trips, ddof=1))
+    print('comparator_mean_mv = %.6g' % np.mean(trips))
+    for bit in range(6):
+        print('dac_bit%d_sigma_mv = %.6g' % (bit, np.std(weights[:, bit], ddof=1)))
+    print('dac_half_sigma_mv = %.6g' % np.std(half, ddof=1))
+    print('draws = %d' % len(trips))
     return 0
 
 

@@ -1,7 +1,12 @@
 """Checks of the measurements in benches/dac.sp and benches/comparator.sp on ideal stand-in cells."""
 import unittest
 
-from deck_runner import figure, run
+import deck_runner
+from deck_runner import figure
+
+
+def run(bench, cells):
+    return deck_runner.run(bench, [SUPPORT] + cells, drop_includes=True)
 
 # R_F of 15 kohm with a gain large enough to hold the inputs together
 TIA = '''
@@ -10,6 +15,21 @@ rfp if_p bb_n 15k
 rfn if_n bb_p 15k
 ep bb_p vcm if_p if_n 1e6
 en bb_n vcm if_n if_p 1e6
+rib ib vdda 100k
+.ends
+'''
+
+# bias cell, mixer and iref source: vcm at 0.4 V and every reference current drawn from vdda
+SUPPORT = '''
+.subckt iref_source vdda vref_supply out
+r1 vdda out 100k
+.ends
+.subckt bias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda vssa
+vvcm vcm vssa 0.4
+riref iref vssa 100k
+.ends
+.subckt mixer rf_p rf_n if_p if_n g_p g_n vg vcm ib pch vdda vssa
+rvg vg vssa 1meg
 rib ib vdda 100k
 .ends
 '''
@@ -118,12 +138,12 @@ class ComparatorBenchTest(unittest.TestCase):
 
     def test_offset_both_signs(self):
         for offset in (1.3e-3, -7.7e-3):
-            code, output = run('comparator.sp', [BUFFER, comparator(offset)])
+            code, output = run('comparator.sp', [BUFFER, TIA, dac(BINARY), comparator(offset)])
             self.assertEqual(code, 0, output)
             self.assertAlmostEqual(figure(output, 'offset_mv'), offset * 1e3, delta=0.05)
 
     def test_gain_and_decision_time(self):
-        code, output = run('comparator.sp', [BUFFER, comparator(0.4e-3, gain=25.0)])
+        code, output = run('comparator.sp', [BUFFER, TIA, dac(BINARY), comparator(0.4e-3, gain=25.0)])
         self.assertEqual(code, 0, output)
         self.assertAlmostEqual(figure(output, 'gain'), 25.0, delta=0.1)
         # 1 kohm into 1 pF reaches half swing after ln(2) ns
@@ -131,12 +151,21 @@ class ComparatorBenchTest(unittest.TestCase):
 
     def test_stuck_output_fails(self):
         for high in (True, False):
-            code, output = run('comparator.sp', [BUFFER, comparator(0.0, high=high)])
+            code, output = run('comparator.sp', [BUFFER, TIA, dac(BINARY), comparator(0.0, high=high)])
             self.assertNotEqual(code, 0)
             self.assertNotIn('offset_mv =', output)
 
-    def test_missing_comparator_fails(self):
-        code, output = run('comparator.sp', [BUFFER])
+    def test_missing_comparator_or_tia_fails(self):
+        code, output = run('comparator.sp', [BUFFER, TIA, dac(BINARY)])
+        self.assertNotIn('offset_mv =', output)
+        code, output = run('comparator.sp', [BUFFER, dac(BINARY), comparator(1.3e-3)])
+        self.assertNotIn('offset_mv =', output)
+
+    def test_offset_beyond_the_search_fails(self):
+        # the preamp's zero sits 4 mV from the latch's trip, outside the 3 mV search
+        cell = comparator(1.0e-3).replace('v = %s' % 'v(vdda) * u(v(ya) - v(yb))', 'v = v(vdda) * u(v(ya) - v(yb) - 0.1)')
+        code, output = run('comparator.sp', [BUFFER, TIA, dac(BINARY), cell])
+        self.assertNotEqual(code, 0)
         self.assertNotIn('offset_mv =', output)
 
 

@@ -11,22 +11,6 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'cases')
 HEADER = '* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n'
 
 
-def sweep(weights, half, vddd=1.8):
-    """A DAC sweep as the deck writes it, for one linear copy with the given steps."""
-    ramp = np.round(np.arange(0, trim_bench.DAC_SEGMENTS + 1e-9, trim_bench.DAC_RAMP_STEP), 6)
-    rows = []
-    for r in ramp:
-        pins = []
-        for pin in ['t%d' % bit for bit in range(6)] + ['half']:
-            starts = {'half': [6, 7], 't5': [5, 7, 8]}.get(pin, [int(pin[1:]), 8] if pin != 'half' else [])
-            level = sum(max(0.0, 1 - 2 * abs(r - (s + 0.5))) for s in starts)
-            pins.append(vddd * level)
-        bits = [p > vddd / 2 for p in pins]
-        out = -20.0 + sum(w for w, on in zip(weights, bits[:6]) if on) - (half if bits[6] else 0.0)
-        rows.append([r] + pins + [out])
-    return np.array(rows)
-
-
 def test_mismatch_header_switches_on_and_reseeds():
     text = trim_bench.mismatch_header(HEADER, 77)
     assert '.param MC_MM_SWITCH=1' in text
@@ -40,29 +24,113 @@ def test_mismatch_header_without_switch_fails():
         trim_bench.mismatch_header('* tt\n.option seed=1\n', 5)
 
 
+def draw_output(mid_mv=-0.3, transimpedance=34000.0, currents=None, half_current=16.7e-9,
+                trip_mv=0.4, slope=-60.0, step_mv=0.5, copy=0):
+    """What a draw deck prints for one copy whose latch imbalance is linear in its input."""
+    currents = currents if currents is not None else [33.3e-9 * (1 << bit) for bit in range(6)]
+    shift = trim_bench.SHIFT_NA * 1e-9
+    lines = ['mid %d = %.9g' % (copy, mid_mv), 'preamp %d = 0.01' % copy, 'shifted %d = 0.03' % copy,
+             'shifted_bb %d = %.12g' % (copy, mid_mv * 1e-3 + transimpedance * shift)]
+    for name, value in zip(trim_bench.SOURCES, list(currents) + [half_current]):
+        lines.append('%s %d = %.9g' % (name, copy, value))
+    inputs = [trip_mv - 1.3 * step_mv, trip_mv + 0.7 * step_mv]
+    latch = [slope * (x - trip_mv) for x in inputs]
+    if slope:
+        inputs.append(inputs[0] - latch[0] * (inputs[1] - inputs[0]) / (latch[1] - latch[0]) + 0.004)
+    else:
+        inputs.append(trip_mv)
+    latch.append(slope * (inputs[2] - trip_mv))
+    for label, x, d in zip('abc', inputs, latch):
+        lines += ['%s_input %d = %.9g' % (label, copy, x), '%s_latch %d = %.9g' % (label, copy, d)]
+    return '\n'.join(lines) + '\n'
+
+
 def test_dac_steps_known_answer():
-    weights = [1.1, 2.3, 4.4, 9.0, 18.2, 35.9]
-    data = sweep(weights, 0.57)
-    found, half, up, down = trim_bench.dac_draws(data, 1.8)
-    assert np.allclose(found[0], weights)
-    assert half[0] == pytest.approx(0.57)
+    currents = [33.0e-9, 66.5e-9, 134e-9, 270e-9, 540e-9, 1085e-9]
+    results = trim_bench.draw_results(draw_output(transimpedance=34000.0, currents=currents,
+                                                  half_current=16.5e-9), 1)
+    weights, half, up, down = trim_bench.dac_steps(results)
+    expected = np.array(currents) * 34000.0 * 1e3
+    assert np.allclose(weights[0], expected, rtol=1e-6)
+    assert half[0] == pytest.approx(16.5e-9 * 34000.0 * 1e3, rel=1e-6)
     # code 63 against code 32 with the half step, and code 32 with it against code 0
-    assert up[0] == pytest.approx(sum(weights) - (35.9 - 0.57))
-    assert down[0] == pytest.approx(35.9 - 0.57)
+    assert up[0] == pytest.approx(expected[:5].sum() + half[0], rel=1e-6)
+    assert down[0] == pytest.approx(expected[5] - half[0], rel=1e-6)
 
 
-def test_dac_sweep_with_wrong_pins_fails():
-    data = sweep([1, 2, 4, 8, 16, 32], 0.5)
-    data[:, 4] = 0.0
+def test_dac_steps_take_the_source_current_by_magnitude():
+    negative = [-33.0e-9 * (1 << bit) for bit in range(6)]
+    results = trim_bench.draw_results(draw_output(currents=negative, half_current=-16.5e-9), 1)
+    weights, half, _, _ = trim_bench.dac_steps(results)
+    assert np.all(weights > 0) and half[0] > 0
+
+
+def test_dac_steps_with_a_reversed_tia_fail():
+    results = trim_bench.draw_results(draw_output(transimpedance=-34000.0), 1)
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.dac_draws(data, 1.8)
+        trim_bench.dac_steps(results)
 
 
-def test_garbled_sweep_file_fails():
+def test_comparator_trip_known_answer_both_signs():
+    for trip in (0.4, -1.7):
+        for slope in (-60.0, 45.0):
+            results = trim_bench.draw_results(draw_output(trip_mv=trip, slope=slope), 1)
+            assert trim_bench.comparator_trips(results)[0] == pytest.approx(trip, abs=1e-6)
+
+
+def test_comparator_trip_from_either_side_of_the_third_decision():
+    for offset in (0.01, -0.01):
+        lines = []
+        for line in draw_output(trip_mv=0.4, slope=-60.0).splitlines():
+            if line.startswith('c_input'):
+                line = 'c_input 0 = %.9g' % (0.4 + offset)
+            if line.startswith('c_latch'):
+                line = 'c_latch 0 = %.9g' % (-60.0 * offset)
+            lines.append(line)
+        results = trim_bench.draw_results('\n'.join(lines) + '\n', 1)
+        assert trim_bench.comparator_trips(results)[0] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_comparator_trip_without_a_latch_response_or_far_out_fails():
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.read_sweep(os.path.join(CASES, 'trim_sweep_garbled.txt'), 4)
+        trim_bench.comparator_trips(trim_bench.draw_results(draw_output(slope=0.0), 1))
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.read_sweep(os.path.join(CASES, 'no_such_file.txt'), 4)
+        trim_bench.comparator_trips(trim_bench.draw_results(draw_output(trip_mv=9.0), 1))
+
+
+def test_garbled_or_short_draw_output_fails():
+    text = draw_output()
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.draw_results(text.replace('xmu3_0 0 = ', 'xmu3_0 0 = x'), 1)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.draw_results('\n'.join(line for line in text.splitlines() if not line.startswith('b_latch')), 1)
+    with open(os.path.join(CASES, 'trim_draw_garbled.txt')) as handle:
+        with pytest.raises(trim_bench.BenchError):
+            trim_bench.draw_results(handle.read(), 1)
+
+
+def test_probe_subckt_brings_out_the_tia_inputs():
+    text = ('* cell\n.subckt antsubrx_analog rf_p rf_n if_x\n+ bb_p bb_n vdda vssa\n'
+            'xtia if_p if_n bb_p bb_n tia\n.ends\n')
+    probe = trim_bench.probe_subckt(text)
+    assert probe.splitlines()[0] == '.subckt analog_probe rf_p rf_n if_x'
+    assert probe.splitlines()[1] == '+ bb_p bb_n vdda vssa if_p if_n'
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.probe_subckt(text.replace('xtia if_p if_n', 'xtia a b'))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.probe_subckt('* no cell\n')
+
+
+def test_node_values_read_copy_zero_and_fail_when_short():
+    lines = ['bbp0 = 0.4', 'bbn0 = 0.41', 'xc0.xana.vcm = 0.405', 'v.xc0.vrf#branch = 0']
+    lines += ['xc0.n%d = %g' % (k, 0.01 * k) for k in range(30)]
+    values = trim_bench.node_values('\n'.join(lines))
+    assert values[':bbp'] == 0.4 and values['xana.vcm'] == 0.405
+    assert not any('#' in name for name in values)
+    nodesets = trim_bench.nodeset_lines(values, 2)
+    assert '.nodeset v(bbp1)=0.4' in nodesets and '.nodeset v(xc1.xana.vcm)=0.405' in nodesets
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.node_values('bbp0 = 0.4\n')
 
 
 def test_trim_figures_known_answer():
@@ -158,4 +226,14 @@ def test_testbench_takes_settling_and_noise():
 def test_noise_deck_integrates_the_preamp_output():
     deck = trim_bench.noise_deck('header.spice', 'cells.spice', 1.8)
     assert 'noise v(xcmp.ya, xcmp.yb) vin dec 10 1000 1e+10' in deck
-    assert 'xcmp inp cm clk pre_en out ib vdda 0 comparator' in deck
+    assert 'xcmp inp vcm clk pre_en out ib_cmp vdda 0 comparator' in deck
+    assert 'xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias' in deck
+
+
+def test_draw_deck_feeds_every_copy_from_its_own_bias_cell():
+    deck = trim_bench.draw_deck('header.spice', 'cells.spice', 2, '* probe\n', {':bbp': 0.4, 'xana.vcm': 0.4})
+    assert deck.count('xiref vdda vref_supply iref iref_source') == 1
+    assert 'xc1 bbp1 bbn1 ifp1 ifn1' in deck
+    assert '.nodeset v(xc1.xana.vcm)=0.4' in deck
+    assert deck.count('tran 0.02n %gn' % trim_bench.READ_NS) == 3
+    assert '10u' not in deck
