@@ -33,12 +33,44 @@ cbn bb_n 0 2p
 .option reltol=3e-4
 
 .control
-save v(bb_p) v(bb_n)
+save v(bb_p) v(bb_n) v(rf_n) v(xrfnet.lt_c)
 tran 50p 1.5u 0 200p
 let diff = v(bb_p) - v(bb_n)
-meas tran offset_avg avg diff from=0.5u to=1.5u
-let offset_mv = offset_avg*1e3
+let trap = v(xrfnet.lt_c) - v(rf_n)
+
+* The two RF pins settle a few hundred uV above their IF nodes once the LO runs, unequally
+* because the DC blocks differ, and the trap capacitor charges to the difference through
+* the switches with about 2.3 us at tt. The output follows the trap's voltage, so the
+* offset is the mean of the last window moved by what the trap has still to charge, from
+* three equal windows of whole LO periods.
+meas tran trap_1 avg trap from=0.3u to=0.7u
+meas tran trap_2 avg trap from=0.7u to=1.1u
+meas tran trap_3 avg trap from=1.1u to=1.5u
+meas tran out_1 avg diff from=0.3u to=0.7u
+meas tran out_3 avg diff from=1.1u to=1.5u
+let first = trap_2 - trap_1
+let second = trap_3 - trap_2
+let remaining = 0
+let slope = 0
+if abs(first) gt 1e-9
+  let ratio = second / first
+  if ratio lt 0
+    echo "error: the trap voltage does not settle (ratio $&ratio)"
+    quit 1
+  end
+  if ratio gt 0.95
+    echo "error: the trap voltage does not settle (ratio $&ratio)"
+    quit 1
+  end
+  let remaining = second * ratio / (1 - ratio)
+  let slope = (out_3 - out_1) / (trap_3 - trap_1)
+end
+let offset_mv = (out_3 + slope * remaining) * 1e3
+let window_mv = out_3 * 1e3
+let trap_left_uv = remaining * 1e6
 echo "offset_mv = $&offset_mv"
+echo "window_mv = $&window_mv"
+echo "trap_left_uv = $&trap_left_uv"
 let cm = (v(bb_p) + v(bb_n))/2
 meas tran cm_avg avg cm from=0.5u to=1.5u
 echo "cm_v = $&cm_avg"

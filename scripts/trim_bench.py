@@ -25,8 +25,10 @@ CLOCK_EDGE_NS = 0.2
 READ_NS = 1.2
 LEAST_SLOPE = 5.0
 
-# the LO's systematic part: mean over whole LO periods after its start-up
-LO_WINDOW_US = (0.5, 1.0)
+# the LO's systematic part: three equal windows of whole LO periods after its start-up,
+# moved to where the trap capacitor has settled
+LO_WINDOWS_US = [(0.25, 0.5), (0.5, 0.75), (0.75, 1.0)]
+SETTLING_RATIO = 0.95
 SHARE_LIMIT_MV = 4.0
 
 # a 16-code DAC step after that window, with the LO still running, for the settling time
@@ -382,7 +384,7 @@ def read_step(path):
 def lo_deck(header, netlist, analog):
     """One nominal channel: the operating point, then the LO running from it, and a DAC step
     at the end of the averaging window."""
-    start, stop = LO_WINDOW_US
+    stop = LO_WINDOWS_US[-1][1]
     lines = ['antsubrx systematic offset of the running LO and DAC settling, nominal channel',
              includes(header, netlist), analog, CHANNEL_COPY,
              'vdda vdda 0 {vdd}', 'vref vref_supply 0 {vdd}', 'vpre pre_en 0 {vddd}', 'vclk clk 0 0']
@@ -398,17 +400,41 @@ def lo_deck(header, netlist, analog):
               'op',
               'let still = (v(bbp0) - v(bbn0)) * 1e3',
               'echo "still_mv = $&still"',
-              'save v(bbp0) v(bbn0)',
+              'save v(bbp0) v(bbn0) v(xc0.rf_n) v(xc0.xrfnet.lt_c)',
               'tran 50p %gu 0 200p' % STEP_END_US,
-              'let diff = v(bbp0) - v(bbn0)',
-              'meas tran running avg diff from=%gu to=%gu' % (start, stop),
-              'let running_mv = running * 1e3',
-              'echo "running_mv = $&running_mv"',
-              'linearize',
+              'let diff = (v(bbp0) - v(bbn0)) * 1e3',
+              'let trap = (v(xc0.xrfnet.lt_c) - v(xc0.rf_n)) * 1e6']
+    for index, (start, end) in enumerate(LO_WINDOWS_US):
+        lines += ['meas tran out_%d avg diff from=%gu to=%gu' % (index, start, end),
+                  'meas tran trap_%d avg trap from=%gu to=%gu' % (index, start, end),
+                  'echo "window_mv %d = $&out_%d"' % (index, index),
+                  'echo "trap_uv %d = $&trap_%d"' % (index, index)]
+    lines += ['linearize',
               'let step_mv = (v(bbp0) - v(bbn0)) * 1e3',
               'set wr_singlescale', 'set wr_vecnames', 'wrdata lo_step.txt step_mv',
               '.endc', '.end', '']
     return '\n'.join(lines)
+
+
+def settled_output(traps, outputs):
+    """The output once the trap capacitor has charged. The RF pins settle a few hundred uV
+    above their IF nodes once the LO runs, unequally because the DC blocks differ, and the
+    trap charges to the difference through the switches with about 2.3 us at tt; the output
+    follows it. From three equal windows the trap's remaining charge is that of one pole,
+    and the output moves in proportion."""
+    traps = np.asarray(traps, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if traps.shape != (3,) or outputs.shape != (3,) or not np.all(np.isfinite(traps) & np.isfinite(outputs)):
+        raise BenchError('three window means of the trap and the output are needed')
+    first, second = traps[1] - traps[0], traps[2] - traps[1]
+    if abs(first) < 1e-3:
+        return outputs[2], 0.0
+    ratio = second / first
+    if not 0 <= ratio < SETTLING_RATIO:
+        raise BenchError('the trap voltage does not settle (ratio %.3g between windows)' % ratio)
+    remaining = second * ratio / (1 - ratio)
+    follow = (outputs[2] - outputs[0]) / (traps[2] - traps[0])
+    return outputs[2] + follow * remaining, remaining
 
 
 def settling_ns(time_s, output_mv, step_s):
@@ -635,11 +661,16 @@ def main():
     check_draws_differ('comparator offset (mV)', trips, 1e-3)
 
     output = run_deck(folder, 'lo_running', lo_deck(values['SIGNOFF_HEADER'], netlist, analog))
-    systematic = single(output, 'running_mv') - single(output, 'still_mv')
-    print('note: the running LO moves the nominal offset by %.4f mV' % systematic)
+    window = figures(output, 'window_mv')
+    running, remaining = settled_output(figures(output, 'trap_uv'), window)
+    systematic = running - single(output, 'still_mv')
+    print('note: the running LO moves the nominal offset by %.4f mV once the trap has settled '
+          '(%.4f mV in the last window, %.2f uV of trap charge to come)'
+          % (systematic, window[-1] - single(output, 'still_mv'), remaining))
     pretrim = offsets + systematic
     step = read_step(os.path.join(folder, 'lo_step.txt'))
-    settling, size = settling_ns(step[:, 0], step[:, 1], LO_WINDOW_US[1] * 1e-6)
+    stop_us = LO_WINDOWS_US[-1][1]
+    settling, size = settling_ns(step[:, 0], step[:, 1], stop_us * 1e-6)
     print('note: a %.2f mV DAC step settles with %.2f ns, LO running' % (size, settling))
 
     os.environ['SPICE_USERINIT_DIR'] = plain

@@ -237,3 +237,39 @@ def test_draw_deck_feeds_every_copy_from_its_own_bias_cell():
     assert '.nodeset v(xc1.xana.vcm)=0.4' in deck
     assert deck.count('tran 0.02n %gn' % trim_bench.READ_NS) == 3
     assert '10u' not in deck
+
+
+def window_means(final_uv, follow, settled_mv, tau_us=2.3):
+    """Trap and output means over the bench's windows for a trap charging with one pole."""
+    traps, outputs = [], []
+    for start, end in trim_bench.LO_WINDOWS_US:
+        time_us = np.linspace(start, end, 2001)
+        trap = final_uv * (1 - np.exp(-time_us / tau_us))
+        traps.append(trap.mean())
+        outputs.append((settled_mv + follow * (trap - final_uv)).mean())
+    return traps, outputs
+
+
+def test_settled_output_known_answer_in_both_signs():
+    for final, follow, settled in ((26.0, 0.0136, 0.29), (-18.0, 0.02, -0.4), (26.0, -0.01, 0.1)):
+        traps, outputs = window_means(final, follow, settled)
+        found, remaining = trim_bench.settled_output(traps, outputs)
+        assert found == pytest.approx(settled, abs=2e-4)
+        assert traps[-1] + remaining == pytest.approx(final, rel=0.01)
+        # the last window alone is off by the trap's remaining charge
+        assert abs(outputs[-1] - settled) > 10 * abs(found - settled)
+
+
+def test_settled_trap_gives_the_last_window():
+    found, remaining = trim_bench.settled_output([5.0, 5.0, 5.0], [0.1, 0.12, 0.13])
+    assert found == 0.13 and remaining == 0.0
+
+
+def test_trap_that_does_not_settle_or_short_input_fails():
+    traps, outputs = window_means(26.0, 0.0136, 0.29, tau_us=200.0)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.settled_output(traps, outputs)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.settled_output([1.0, 3.0, 2.0], [0.0, 0.1, 0.2])
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.settled_output([1.0, 2.0], [0.0, 0.1])
