@@ -48,7 +48,7 @@ cbn bb_n 0 2p
 op
 set worst_name = none
 let worst = 10
-foreach device xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8 xbias.xmn3.msky130_fd_pr__nfet_01v8 xbias.xmn4.msky130_fd_pr__nfet_01v8 xbias.xmn5.msky130_fd_pr__nfet_01v8 xbias.xmp6.msky130_fd_pr__pfet_01v8 xmix.xmpr.msky130_fd_pr__pfet_01v8 xtia.xmtail.msky130_fd_pr__pfet_01v8 xtia.xmbldp.msky130_fd_pr__pfet_01v8 xtia.xmbldn.msky130_fd_pr__pfet_01v8 xtia.xmsrcp.msky130_fd_pr__pfet_01v8 xtia.xmsrcn.msky130_fd_pr__pfet_01v8 xtia.xmctail.msky130_fd_pr__pfet_01v8 xtia.xmctailr.msky130_fd_pr__pfet_01v8 xtia.xminp.msky130_fd_pr__pfet_01v8_lvt xtia.xminn.msky130_fd_pr__pfet_01v8_lvt xtia.xmldp.msky130_fd_pr__nfet_01v8 xtia.xmldn.msky130_fd_pr__nfet_01v8 xtia.xmoutp.msky130_fd_pr__nfet_01v8_lvt xtia.xmoutn.msky130_fd_pr__nfet_01v8_lvt xtia.xmcms.msky130_fd_pr__pfet_01v8_lvt xtia.xmcmr.msky130_fd_pr__pfet_01v8_lvt xdac.xmu0_0.msky130_fd_pr__pfet_01v8 xdac.xmu1_0.msky130_fd_pr__pfet_01v8 xdac.xmu2_0.msky130_fd_pr__pfet_01v8 xdac.xmu3_0.msky130_fd_pr__pfet_01v8 xdac.xmu4_0.msky130_fd_pr__pfet_01v8 xdac.xmu5_0.msky130_fd_pr__pfet_01v8 xdac.xmcp.msky130_fd_pr__nfet_01v8 xdac.xmcn.msky130_fd_pr__nfet_01v8 xcmp.xmt1.msky130_fd_pr__pfet_01v8_lvt xcmp.xmt2.msky130_fd_pr__pfet_01v8_lvt xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt xcmp.xm1b.msky130_fd_pr__pfet_01v8_lvt xcmp.xm2a.msky130_fd_pr__pfet_01v8_lvt xcmp.xm2b.msky130_fd_pr__pfet_01v8_lvt xcmp.xmsa.msky130_fd_pr__pfet_01v8_lvt xcmp.xmsb.msky130_fd_pr__pfet_01v8_lvt
+foreach device xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8 xbias.xmn3.msky130_fd_pr__nfet_01v8 xbias.xmn4.msky130_fd_pr__nfet_01v8 xbias.xmn5.msky130_fd_pr__nfet_01v8 xmix.xmpr.msky130_fd_pr__pfet_01v8 xtia.xmtail.msky130_fd_pr__pfet_01v8 xtia.xmbldp.msky130_fd_pr__pfet_01v8 xtia.xmbldn.msky130_fd_pr__pfet_01v8 xtia.xmsrcp.msky130_fd_pr__pfet_01v8 xtia.xmsrcn.msky130_fd_pr__pfet_01v8 xtia.xmctail.msky130_fd_pr__pfet_01v8 xtia.xmctailr.msky130_fd_pr__pfet_01v8 xtia.xminp.msky130_fd_pr__pfet_01v8_lvt xtia.xminn.msky130_fd_pr__pfet_01v8_lvt xtia.xmldp.msky130_fd_pr__nfet_01v8_lvt xtia.xmldn.msky130_fd_pr__nfet_01v8_lvt xtia.xmoutp.msky130_fd_pr__nfet_01v8_lvt xtia.xmoutn.msky130_fd_pr__nfet_01v8_lvt xtia.xmcms.msky130_fd_pr__pfet_01v8_lvt xtia.xmcmr.msky130_fd_pr__pfet_01v8_lvt xdac.xmu0_0.msky130_fd_pr__pfet_01v8 xdac.xmu1_0.msky130_fd_pr__pfet_01v8 xdac.xmu2_0.msky130_fd_pr__pfet_01v8 xdac.xmu3_0.msky130_fd_pr__pfet_01v8 xdac.xmu4_0.msky130_fd_pr__pfet_01v8 xdac.xmu5_0.msky130_fd_pr__pfet_01v8 xdac.xmcp.msky130_fd_pr__nfet_01v8 xdac.xmcn.msky130_fd_pr__nfet_01v8 xcmp.xmt1.msky130_fd_pr__pfet_01v8_lvt xcmp.xmt2.msky130_fd_pr__pfet_01v8_lvt xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt xcmp.xm1b.msky130_fd_pr__pfet_01v8_lvt xcmp.xm2a.msky130_fd_pr__pfet_01v8_lvt xcmp.xm2b.msky130_fd_pr__pfet_01v8_lvt xcmp.xmsa.msky130_fd_pr__pfet_01v8_lvt xcmp.xmsb.msky130_fd_pr__pfet_01v8_lvt
   let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
   echo "headroom $device $&margin"
   if margin lt worst
