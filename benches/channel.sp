@@ -1,4 +1,4 @@
-antsubrx channel from power-down: calibration, drift, supply current and conversion gain
+antsubrx channel from power-down: calibration, drift, supply current, conversion gain, LO drive and fundamental rejection
 .include $ROOT/benches/application.inc
 .include $ROOT/spice/sar_ctrl.spice
 .include $ROOT/spice/antsubrx_analog.spice
@@ -20,9 +20,11 @@ vlo lo_src 0 sin(0 0.632 200meg)
 rlo lo_src lo_in 50
 xlobal lo_in lo_p lo_n lo_balun
 
-* RF: terminated and silent through calibration, then -70 dBm at 401 and at 406 MHz
+* RF: terminated and silent through calibration, then -70 dBm at 401, 406 and 202 MHz
+* 202 MHz reaches the IF (at 2 MHz) only through an f_LO term of the switch conductance
 vrf1 rf_src rf_mid sin(0 200u 401meg 7.1u)
-vrf2 rf_mid 0 sin(0 200u 406meg 7.1u)
+vrf2 rf_mid rf_low sin(0 200u 406meg 7.1u)
+vrf3 rf_low 0 sin(0 200u 202meg 7.1u)
 rrf rf_src rf_in 50
 xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
@@ -49,11 +51,12 @@ ct0 trim0 0 10f
 .option reltol=5e-4
 
 .control
+save v(rf_in) v(xdut.xana.g_p) v(xdut.xana.g_n)
 save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
 tran 50p 10.1u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(bb_p) v(bb_n) v(en) v(cal_done) i(vdda) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata channel.txt v(bb_p) v(bb_n) v(en) v(cal_done) i(vdda) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rf_in) v(xdut.xana.g_p) v(xdut.xana.g_n)
 .endc
 .end

@@ -9,6 +9,11 @@ integrate = getattr(np, 'trapezoid', None) or np.trapz
 
 LO_PERIOD = 5e-9
 TONES = {'conv_gain_db': 1e6, 'conv_gain_406_db': 6e6}
+FUNDAMENTAL_IF = 2e6
+FUNDAMENTAL_RF = 202e6
+GATE_COLUMNS = ['v(xdut.xana.g_p)', 'v(xdut.xana.g_n)']
+RF_PORT = 'v(rf_in)'
+PORT_FLOOR = 10e-6
 TONE_REFERENCE = 100e-6
 TONE_START = 7.1e-6
 SETTLE_BAND = 2e-3
@@ -36,6 +41,8 @@ def read_table(path):
             raise MeasurementError('%s holds a line that is not numbers: %s' % (path, error))
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasurementError('%s has %d columns for %d names' % (path, data.shape[1], len(header)))
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError('%s holds a value that is not finite' % path)
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
@@ -66,15 +73,34 @@ def period_means(time, signal, start, stop, period):
     return np.array(centres), np.array(means)
 
 
-def tone_amplitude(time, signal, frequency, start, stop):
+def phasor(time, signal, frequency, start, stop):
     inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 16:
-        raise MeasurementError('the run does not cover the tone window')
+    if np.count_nonzero(inside) < 16 or time[0] > start or time[-1] < stop - LO_PERIOD:
+        raise MeasurementError('the run does not cover %.3g to %.3g s' % (start, stop))
     t, v = time[inside], signal[inside]
     span = t[-1] - t[0]
     v = v - integrate(v, t) / span
-    phasor = integrate(v * np.exp(-2j * math.pi * frequency * t), t) * 2 / span
-    return abs(phasor)
+    return integrate(v * np.exp(-2j * math.pi * frequency * t), t) * 2 / span
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    return abs(phasor(time, signal, frequency, start, stop))
+
+
+def gate_drive(table, start, stop):
+    """LO fundamental at each gate and the phase of g_p against g_n, 0 to 360 degrees."""
+    missing = [name for name in GATE_COLUMNS if name not in table]
+    if missing:
+        raise MeasurementError('vector %s missing' % ', '.join(missing))
+    time = table['time']
+    frequency = 1 / LO_PERIOD
+    stop = start + LO_PERIOD * math.floor((stop - start) / LO_PERIOD + 1e-6)
+    positive, negative = (phasor(time, table[name], frequency, start, stop) for name in GATE_COLUMNS)
+    if min(abs(positive), abs(negative)) < 1e-3:
+        raise MeasurementError('no LO at the gates (%.3g and %.3g V)' % (abs(positive), abs(negative)))
+    phase = math.degrees(np.angle(positive / negative)) % 360
+    return {'lo_gate_phase_deg': phase, 'lo_swing_p_mv': abs(positive) * 1e3,
+            'lo_swing_n_mv': abs(negative) * 1e3, 'lo_gate_cm_mv': abs(positive + negative) / 2 * 1e3}
 
 
 def trim_code(table, time, at, vddd):
@@ -86,7 +112,7 @@ def trim_code(table, time, at, vddd):
 
 
 def measure(table, vddd):
-    for name in ['v(bb_p)', 'v(bb_n)', 'v(en)', 'v(cal_done)', 'i(vdda)']:
+    for name in ['v(bb_p)', 'v(bb_n)', 'v(en)', 'v(cal_done)', 'i(vdda)', RF_PORT]:
         if name not in table:
             raise MeasurementError('vector %s missing' % name)
     time = table['time']
@@ -136,6 +162,17 @@ def measure(table, vddd):
             if name == 'conv_gain_db':
                 figures['if_amplitude_mv'] = amplitude * 1e3
             figures[name] = 20 * math.log10(max(amplitude, 1e-12) / TONE_REFERENCE)
+
+        # fundamental rejection, with its tone checked at the port
+        port = tone_amplitude(time, table[RF_PORT], FUNDAMENTAL_RF, *GAIN_WINDOW)
+        if port < PORT_FLOOR:
+            raise MeasurementError('no %g MHz tone at the RF port (%.3g uV)' % (FUNDAMENTAL_RF / 1e6, port * 1e6))
+        leak = tone_amplitude(time, diff, FUNDAMENTAL_IF, *GAIN_WINDOW)
+        figures['fundamental_port_uv'] = port * 1e6
+        figures['fundamental_if_uv'] = leak * 1e6
+        figures['fundamental_rejection_db'] = 20 * math.log10(figures['if_amplitude_mv'] * 1e-3 / max(leak, 1e-12))
+
+    figures.update(gate_drive(table, *FINAL_WINDOW))
     return figures, notes
 
 
