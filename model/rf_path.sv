@@ -19,8 +19,9 @@ module antsubrx_rf_model (
     localparam real PI = 3.14159265358979;
 
     // switch conductance of one side, g(t) = sum of G[k] exp(j k w_LO t), and the 2 f_LO
-    // term of g3(t), with i = g(t) u + g3(t) u^3 for the voltage u across it; the LO
-    // reaches the two gates unequally, so g(t) carries odd harmonics of the LO too
+    // term of g3(t), with i = g(t) u + g3(t) u^3 for the voltage u across it. The gates
+    // swing in antiphase, so g(t) repeats twice per LO period and its odd harmonics are
+    // only what the LO balun's own imbalance leaves; they are kept all the same
     real conductance_re [0:HARMONICS-1] = '{0.0, 0.0, 0.0, 0.0, 0.0};
     real conductance_im [0:HARMONICS-1] = '{0.0, 0.0, 0.0, 0.0, 0.0};
     real cubic_re = 0.0;
