@@ -16,7 +16,7 @@ antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO
 | Block | Contents |
 |---|---|
 | mixer | switch quad, precharge pair, diode-connected replica, gate resistors (drawn) |
-| lo_input | LO coupling capacitors, 400 ohm termination, gate clamp |
+| lo_input | LO coupling capacitors, 400 ohm termination with its centre tap bypassed to vssa, gate clamp |
 | tia | two-stage Miller OTA with pfet_01v8_lvt inputs, resistive CMFB, R_F of 16.7 kohm, C_F, C_in (drawn) |
 | trim_dac | 6-bit binary-weighted pfet sources with steering pairs, half-step element, common-mode sink |
 | comparator | two resistively loaded preamp stages, StrongARM latch, SR latch |
@@ -40,17 +40,19 @@ antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO
 
 ## Application circuit
 
-The channel needs the network below on the RF and LO pins. It is the one simulated by every bench (benches/application.inc).
+The channel needs the network below on the RF pins and a balun on the LO pins. It is the one simulated by every bench (benches/application.inc).
 
 | Part | Value |
 |---|---|
 | RF balun | lattice, 50 ohm to 2 kohm differential at 403.5 MHz: 124.7 nH (Q of 15) and 1.247 pF |
-| LO balun | lattice, 50 ohm to 400 ohm differential at 200 MHz: 112.5 nH (Q of 15) and 5.63 pF |
+| LO balun | any balun from 50 ohm to 400 ohm differential at 200 MHz (the benches use a lattice of 112.5 nH with a Q of 15 and 5.63 pF) |
 | DC blocks | 20 pF on each RF pin |
 | IF-return trap | 3.25 uH in series with 1.3 nF across rf_p and rf_n, resonant at 2.45 MHz |
 | reference | 10 uA from a pfet current source on vdda into iref |
 
 The trap returns the IF current made by the switches at under 60 ohm per pin from 1 to 6 MHz, and it is open at DC. Without it the 20 pF blocks alone would be 8 kohm at 1 MHz.
+
+The common mode of the LO pins is set on chip. The centre tap of the 400 ohm termination is bypassed to vssa by 14.6 pF, so the gates are driven in antiphase whatever common mode the balun leaves, and the balun's own centre tap may be open, grounded or absent. The termination carries no DC current, so a DC level on the LO pins draws none. What remains is the balun's own phase balance. The lattice above has its loss in one arm only, and its inductor Q of 15 leaves 3.8 degrees, so the gates read 183.9 to 184.1 degrees apart over the corners. The f_LO term that this leaves in the switch conductance puts the 2 MHz output of a -70 dBm tone at 202 MHz 28.0 to 28.6 dB below the 1 MHz output of the 401 MHz tone (channel bench, lo_input as schematic). With lossless inductors in the same lattice, a run from the operating point at tt reads the gates 180.1 degrees apart and the rejection at 56.6 dB, so a balun with better phase balance raises it.
 
 ## Calibration sequence
 
