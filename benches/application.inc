@@ -8,12 +8,14 @@ l2 0 l2r 124.7n
 r2 l2r out_n 21.1
 .ends
 
-* lattice balun, 50 ohm to 400 ohm differential at 200 MHz, inductor Q of 15
+* lattice balun, 50 ohm to 400 ohm differential at 200 MHz, inductor Q of 15. With equal
+* capacitors the loss of l1 leaves the outputs 3.8 deg from antiphase, which the gates turn into
+* an f_LO term; c1 0.5% low and c2 4.5% high bring them within 0.2 deg.
 .subckt lo_balun in out_p out_n
 l1 in l1r 112.5n
 r1 l1r out_p 9.4
-c1 in out_n 5.63p
-c2 0 out_p 5.63p
+c1 in out_n 5.60p
+c2 0 out_p 5.88p
 l2 0 l2r 112.5n
 r2 l2r out_n 9.4
 .ends
