@@ -43,7 +43,7 @@ cbp bb_p 0 2p
 cbn bb_n 0 2p
 
 * the step is set by the truncation error up to 200 ps, as in the channel bench
-.option reltol=3e-4
+.option reltol=3e-4 klu
 
 .control
 save v(bb_p) v(bb_n) v(xana.xcmp.ya) v(xana.xcmp.yb)

@@ -45,24 +45,24 @@ cbn bb_n 0 2p
 
 * the step is set by the truncation error up to 100 ps at reltol 3e-4; against 50 ps at reltol 1e-4
 * the gain moved by less than 0.02 dB at tt (doc/notes.md)
-.option reltol=3e-4
+.option reltol=3e-4 klu
 
 .control
 save v(bb_p) v(bb_n)
-tran 50p 3u 0 100p
+tran 50p 2u 0 100p
 let diff = v(bb_p) - v(bb_n)
 
-* each tone by its own Fourier integral over two whole periods of both IFs
+* each tone by its own Fourier integral over whole periods of both IFs
 let cos_low = diff * cos(2*pi*1e6*time)
 let sin_low = diff * sin(2*pi*1e6*time)
 let cos_high = diff * cos(2*pi*6e6*time)
 let sin_high = diff * sin(2*pi*6e6*time)
-meas tran cl integ cos_low from=1u to=3u
-meas tran sl integ sin_low from=1u to=3u
-meas tran ch integ cos_high from=1u to=3u
-meas tran sh integ sin_high from=1u to=3u
-let amp_low = 2 * sqrt(cl^2 + sl^2) / 2e-6
-let amp_high = 2 * sqrt(ch^2 + sh^2) / 2e-6
+meas tran cl integ cos_low from=1u to=2u
+meas tran sl integ sin_low from=1u to=2u
+meas tran ch integ cos_high from=1u to=2u
+meas tran sh integ sin_high from=1u to=2u
+let amp_low = 2 * sqrt(cl^2 + sl^2) / 1e-6
+let amp_high = 2 * sqrt(ch^2 + sh^2) / 1e-6
 let conv_gain_db = 20*log10(amp_low/100e-6)
 let conv_gain_406_db = 20*log10(amp_high/100e-6)
 echo "conv_gain_db = $&conv_gain_db"

@@ -62,12 +62,12 @@ echo "output_nv = $&output_nv"
 * KLU only after the noise analysis, which it breaks
 option klu
 save v(bba_p) v(bba_n)
-tran 50p 2u 0 100p
+tran 50p 1.5u 0 100p
 let diff = v(bba_p) - v(bba_n)
 let cosine = diff * cos(2*pi*1e6*time)
 let sine = diff * sin(2*pi*1e6*time)
-meas tran cos_part integ cosine from=1u to=2u
-meas tran sin_part integ sine from=1u to=2u
+meas tran cos_part integ cosine from=0.5u to=1.5u
+meas tran sin_part integ sine from=0.5u to=1.5u
 let amplitude = 2 * sqrt(cos_part^2 + sin_part^2) / 1e-6
 let gain_db = 20*log10(amplitude/100e-6)
 echo "gain_estimate_db = $&gain_db"

@@ -201,7 +201,7 @@ def transistor_deck(header, netlist):
              'xiref vdda vref_supply iref iref_source',
              'xana rf_p rf_n lo_p lo_n iref en enb t0 t1 t2 t3 t4 t5 half 0 0 0 cmp_out bb_p bb_n vdda 0 antsubrx_analog',
              'cbp bb_p 0 2p', 'cbn bb_n 0 2p',
-             '.option reltol=3e-4',
+             '.option reltol=3e-4 klu',
              '.control', 'save v(bb_p) v(bb_n)',
              'tran 50p %gu 0 100p' % TRANSISTOR_END_US,
              'linearize', 'let diff = v(bb_p) - v(bb_n)',
@@ -304,7 +304,7 @@ def tia_deck(header, netlist, source_ohm, tone_amperes):
             'iin{k} if_n{k} if_p{k} sin(0 {a:.6g} {f:.9g}meg)'.format(k=k, a=amperes, f=TIA_TONE_MHZ)]
     end_us = TIA_SETTLE_US + 1 / TIA_TONE_MHZ
     tones = ['tone%d' % k for k in range(len(tone_amperes))]
-    lines += ['.option reltol=3e-4', '.control',
+    lines += ['.option reltol=3e-4 klu', '.control',
               'save ' + ' '.join('v(bb_p%d) v(bb_n%d)' % (k, k) for k in range(len(tone_amperes))),
               'tran %gn %gu 0 %gn' % (TIA_STEP_NS, end_us, TIA_STEP_NS), 'linearize']
     lines += ['let tone%d = v(bb_p%d) - v(bb_n%d)' % (k, k, k) for k in range(len(tone_amperes))]
