@@ -52,6 +52,10 @@ ct0 trim0 0 10f
 .option reltol=5e-4 klu
 
 .control
+* ngspice cuts trtol to 1 for a deck with XSPICE devices (the SAR's bridges). At 2 it moved the
+* gains by 0.011 dB and the offset and drift by 0.002 mV at tt with 13% less CPU; 3 moved the
+* gains by 0.025 dB.
+set xtrtol=2
 save v(rf_in) v(xdut.xana.g_p) v(xdut.xana.g_n)
 save v(bb_p) v(bb_n) v(en) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdda)
 tran 50p 10.1u 0 200p

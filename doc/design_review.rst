@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and reported only the faults that they could show. A second review of the plan and the specification added case R1. The table gives each failing case, its severity, the fix and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and reported only the faults that they could show. A second review of the plan and the specification added case R1. Reviews of the first cut and of the signed-off channel added R2 to R19. The table gives each failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The trim DAC step is halved to 1.1 mV, which leaves a range of about 35 mV each way, 25 sigma of the pre-trim offset. A longer preamp pair was tried and cost the TIA's differential margin.
      - channel bench over the five mismatch samples (calibrated_offset_mismatch row), dac and dac_settle benches at every corner.
+   * - R12
+     - The centre tap of the on-chip LO termination floated, and the lattice balun leaves the common mode undefined at its design frequency. A small-signal run at 200 MHz (tt, code 32) put g_p and g_n 142 degrees apart with 0.14 V of common mode on the gates, so each side's switch conductance carried an f_LO term (0.42 mS beside 0.51 mS at 2 f_LO) and conversion gain was lost.
+     - serious
+     - The centre tap is bypassed to vssa by 14.6 pF of MIM (CLB in lo_input), within 0.2 degrees of a grounded tap at every corner. The balun's inductor loss then still left 3.8 degrees and a fundamental rejection of 28 dB, so the application circuit's LO balun has its capacitors retuned for phase balance (5.60 and 5.88 pF).
+     - channel bench at every corner: lo_gate_phase (180 plus or minus 5 degrees) and fundamental_rejection (at least 30 dB) rows; model bench, whose switch run gives the f_LO conductance term.
+   * - R13
+     - The output common mode was judged over mismatch at tt only. It read 0.335 V at ss_hot, and the tt samples spread with a sigma of 25.1 mV, so about 8% of ss_hot parts would fall below 0.3 V. vcm was a resistor times a current from iref, so it rode the resistor corner, and its mirrors were small.
+     - moderate
+     - vcm is 2/9 of vdda from a divider of equal res_high_po units, switched off in power-down by a pfet whose gate is level-shifted to vdda. The replica's current is returned from vcm by a matched nfet sink, and the bias mirrors are three times larger. The TIA's first-stage loads and CMFB diodes are lvt, with a CMFB degeneration of 21 kohm and a 0.13 pF lead capacitor.
+     - common_mode bench over 20 mismatch samples at ss_hot and ss_cold (output_common_mode_slow_mismatch row); pretrim bench at every corner and over 20 samples at tt.
+   * - R14
+     - MOFFREF in the TIA, an L=0.15 pfet on vdda gated by en from vddd, conducted 0.88 uA with vddd at 1.62 V and vdda at 1.98 V at ff_hot, and the TIA tail fell by 8.4%.
+     - minor
+     - MOFFREF has L=1 (17.5 pA in that case). Every other pfet on vdda with a logic-level gate has L=0.35 and conducts under 1 nA there, and the new divider switch is driven at vdda level. The list is in doc/notes.md.
+     - make crossed, which runs the channel bench with vddd 1.62 V and vdda 1.98 V at ff_hot and the reverse at ss_cold (doc/notes.md).
+   * - R15
+     - The trim bench's 10,000 model channels resampled 12 comparator draws whose sigma was 0.79 mV at tt, against 1.15 mV over the comparator row's 20 samples, and at ss_cold only 9 of the 12 were distinct.
+     - moderate
+     - 48 draws of each quantity, one channel copy a deck fed from its own bias cell, with each draw set's sigma printed beside the figure.
+     - trim bench at every corner (trimmed_offset and trim_range rows), tests/test_trim_bench.py.
+   * - R16
+     - The dac and comparator benches and the trim bench's DAC and comparator decks fed an ideal 0.4 V vcm and ideal 10 uA currents in place of the bias cell, and the comparator was driven from 0 ohm sources.
+     - moderate
+     - Every block bench takes its bias from the bias cell and the iref source, and the comparator is driven through the TIA's outputs with their 2 pF loads.
+     - dac, comparator and trim benches at every corner and over their samples.
+   * - R17
+     - The headroom, tia_zin, rfport, gain, pretrim and powerdown decks had no test of their measurements, and the headroom list left out the TIA bleeds, DAC bits 1 to 4 and the StrongARM input pair.
+     - moderate
+     - A test for each deck with stand-in cells and a known answer, and the missing devices in the headroom list.
+     - tests/test_measurement_decks.py; headroom bench (headroom row).
+   * - R18
+     - The pre-trim offset was averaged over 0.5 to 1.5 us, before the trap capacitor had settled (tt: -0.050 mV there, +0.172 mV over 3 to 4 us), and the trim bench's LO term carried the same error. The dac_settling row's text named one step and one wait for both trials.
+     - minor
+     - The settled value is taken from three equal windows of the same run, with the trap's remaining charge as one pole. The row's text names both trials and their waits.
+     - pretrim bench, checked against an 8 us run; trim bench; tests/test_measurement_decks.py.
+   * - R19
+     - The first-stage loads of the OTA (nfet_01v8, whose flicker is nearly flat to 1 MHz) carried 86% of the output noise at tt.
+     - stretch
+     - The loads and the CMFB diodes are nfet_01v8_lvt at the same W/L. The noise figure estimate falls from 33.3 to 28.8 dB at tt and is still missed.
+     - noise bench at every corner (noise_figure row, pending with its best figure); doc/notes.md gives the noise budget.

@@ -85,7 +85,7 @@ The second trial is a 16-code step (32 mV) taken half a clock before its strobe.
 The first cut took 23.5 CPU minutes a run. With the wake settled, the run ends at 10.1 us in place of 17 us (final window and tones in its last two microseconds), and the step is set by the truncation error up to 200 ps at reltol 3e-4, which the deck set until it took 5e-4 (Channel step at reltol 5e-4, below). At tt on the same circuit, against 17 us at reltol 1e-4 and 50 ps: offset -0.5174 against -0.5138 mV, conversion gain 30.933 against 30.932 dB, 406 MHz 26.486 against 26.484 dB, supply current unchanged; reltol 3e-4 with 200 ps against 1e-4 with 50 ps moved the offset by 0.001 mV, the gains by 0.011 and 0.015 dB and the drift by 0.001 mV (ss_cold: gain 0.012 dB). reltol 1e-3 moved the gains by 0.04 and 0.06 dB and was not taken. A run costs about 9 to 11 CPU minutes. Two earlier beliefs did not hold: the 50 ps step came from ngspice's default cap at the output step, not from the circuit (the truncation error alone gives about 90 ps), and the logic link cost little (fixed sources in place of the SAR removed about 3% of the iterations; the Verilator route was slower, 27.4 s against 23.0 s on a 0.3 us probe, with 756 rejected steps against 66).
 
 ### Pre-trim bench cost
-With the drawn cells the pre-trim bench took about 4 minutes a run, and it runs 24 times (20 samples and four corners). It now stops at 1.5 us with the mean over 0.5 to 1.5 us, at reltol 3e-4 with the step up to 200 ps, and costs about 1 CPU minute. At tt it reads 0.246 mV against 0.300 mV before (output common mode 0.4055 V in both). The offset still moves slowly after the LO starts from the operating point: a 4 us run reads 0.463 mV over 3 to 4 us. Holding the precharge for the first 0.3 us and averaging over 0.75 to 1.25 us read 0.213 mV and was not taken.
+With the drawn cells the pre-trim bench took about 4 minutes a run, and it runs 24 times (20 samples and four corners). It now stops at 1.5 us with the mean over 0.5 to 1.5 us, at reltol 3e-4 with the step up to 200 ps, and costs about 1 CPU minute. At tt it reads 0.246 mV against 0.300 mV before (output common mode 0.4055 V in both). The offset still moves slowly after the LO starts from the operating point: a 4 us run reads 0.463 mV over 3 to 4 us. Holding the precharge for the first 0.3 us and averaging over 0.75 to 1.25 us read 0.213 mV and was not taken. The window was later replaced by an estimate of the settled value (Pre-trim offset read before it settled, below).
 
 ### DAC settling bench cost
 The dac_settle bench (3.73 us) took 7.5 CPU minutes a run at reltol 1e-4 with a 50 ps step. At reltol 3e-4 with the step up to 200 ps it takes 2.7 minutes, and at tt it reads 0.388 mV against 0.395 mV (third trial 0.053 against 0.055 mV, preamp gain 42.14 against 42.13).
@@ -114,7 +114,7 @@ Two attempts, each at the four corners and over 20 comparator samples: a preamp 
 The bias, lo_input, trim_dac and comparator sheets held devices tied only by net labels. They are now drawn with wires, with vdda at the top and vssa at the bottom. Labels remain for ports, body ties and nets that fan out across a sheet: the trim bits and their complements, and the comparator's bias, enable, clock and latch nets. Every device keeps its name, model, sizes, junction areas and multiplier, and every internal net keeps its name. Each netlist was compared by netgen, with the kit's setup file, with the netlist of the earlier sheet (commit 9982e09). All four read "Netlists match uniquely" and "Circuits match uniquely", with no property errors, and after sorting the netlists are identical line for line. Each leaf cell also has an xschem symbol whose pins follow its subcircuit order, which tests/test_symbols.py checks on a sheet that places all six. The planted iref fault was redrawn for the wired bias sheet, and the powerdown bench still reads 10.07 uA with it at ff_hot.
 
 ### Model: LO harmonics in the switch conductance
-The first conversion matrix of the model used only sidebands spaced by 2 f_LO. It read 31.77 dB against 32.73 dB on transistors at tt (0.96 dB). The transistor channel's IF current was 0.9 dB above the model's, while the output over the TIA input voltage agreed within 0.1 dB. The mixer run shows why: g(t) has a component at f_LO of 0.42 mS beside 0.51 mS at 2 f_LO, because the LO reaches the two gates of a side unequally. The matrix now spans f_RF + n f_LO for n from -6 to 2, with response tables about 200, 400, 600 and 800 MHz. The model reads 32.83 dB at tt (error 0.11 dB) and 29.71 dB at ss_hot (0.05 dB).
+The first conversion matrix of the model used only sidebands spaced by 2 f_LO. It read 31.77 dB against 32.73 dB on transistors at tt (0.96 dB). The transistor channel's IF current was 0.9 dB above the model's, while the output over the TIA input voltage agreed within 0.1 dB. The mixer run shows why: g(t) has a component at f_LO of 0.42 mS beside 0.51 mS at 2 f_LO, because the LO reaches the two gates of a side unequally. The matrix now spans f_RF + n f_LO for n from -6 to 2, with response tables about 200, 400, 600 and 800 MHz. The model reads 32.83 dB at tt (error 0.11 dB) and 29.71 dB at ss_hot (0.05 dB). The unequal drive was later traced to the floating centre tap of the LO termination (LO centre tap and balun balance, below). With the tap bypassed and the LO balun balanced, the same run reads 0.011 mS at f_LO against 0.603 mS at 2 f_LO at tt. The matrix still spans every multiple of f_LO, so what the balun leaves is modelled.
 
 ### Icarus: task outputs into array elements
 A task output argument bound to an array element indexed by a variable is not written back in Icarus 13: the value reads 0, and in the conversion matrix vvp crashed (exit 139). Every such output now lands in a scalar first.
@@ -169,7 +169,57 @@ The model's TIA stops refreshing once it is within 1e-4 mV of its final value, a
 The comparator's netlist from the wired sheet lists the same devices in another order, so each fixed-seed mismatch sample now falls on other devices. In the sign-off of 39ac4af the comparator offset sigma over its 20 samples reads 1.15 mV (0.89 mV before), and the worst calibrated offset of the five channel samples 1.30 mV (2.17 mV before). The circuit is unchanged (netgen match), so the difference is the spread of a 20-sample estimate.
 
 ### Trim draws resampled
-The trim bench draws 24 pre-trim offsets, 12 sets of DAC bit weights and 12 comparator offsets at each corner, and its 10,000 model channels pick among them with a fixed-seed generator. The tails of the trimmed offset are those of the drawn values, not of a fitted distribution. At tt the 12 comparator draws have a sigma of 0.79 mV, against 1.15 mV from the comparator bench's 20 samples. With 1.15 mV in place of 0.79 mV, abs(mean) + 3 sigma of the trimmed offset would be near 3.6 mV against the 8 mV limit (estimated from the remaining sigma of 0.24 mV, not run).
+The trim bench drew 24 pre-trim offsets, 12 sets of DAC bit weights and 12 comparator offsets at each corner, and its 10,000 model channels picked among them. At tt the 12 comparator draws had a sigma of 0.79 mV, against 1.15 mV over the comparator bench's 20 samples, and at ss_cold only 9 of the 12 were distinct. The bench now takes 48 draws of each quantity, one channel copy a deck, each copy fed from its own bias cell and iref source with its comparator driven through the TIA and its 2 pF loads, and prints the sigma of each draw set beside the figure. Cost grows faster than the copy count (about 2 s for one copy, 19 s for four), so each deck holds one copy and starts from the operating point of a nominal copy. The DAC steps are read as each unit source's current times the TIA's transimpedance, which matched the stepped states within 0.003 mV on one copy at tt. The comparator trip is found from two operating points at the preamp's zero and three short transients of the latch's early imbalance, which agreed with a full bisection within 0.048 mV on eight draws at tt. At tt, before the circuit changes below, trim.offset_mv read 2.822 mV with a comparator sigma of 0.887 mV over 48 draws, against 2.495 mV and 0.785 mV over 12 before. All 48 comparator draws are distinct at ss_cold. The bench takes about 100 to 125 CPU s a corner.
+
+### Block benches without the bias cell
+The dac and comparator benches and the trim bench's DAC and comparator decks fed an ideal 0.4 V vcm and ideal 10 uA currents, and the comparator bench drove the comparator from 0 ohm sources. Each now takes its bias from the iref source, the bias cell and the mixer's replica (whose current reaches vcm as in the channel), and the comparator is driven through the TIA's outputs with their 2 pF loads, with the DAC at mid-scale. The comparator's search runs 3 mV each side of the preamp's zero in 7 steps on the first clock edge, and a search that ends on a bound fails. At tt the DAC step read 1.1382 mV against 1.1345 mV, and the comparator offset 0.023 mV and preamp gain 42.1 against 0.020 mV and 40.5. The comparator bench costs about 19 CPU s a run (13.5 before), the dac bench about 21 s (18.7).
+
+### Pre-trim offset read before it settled
+The pre-trim offset was averaged over 0.5 to 1.5 us, and read -0.050 mV at tt against +0.172 mV over 3 to 4 us. Once the LO runs, each RF pin settles a few hundred uV above its IF node, unequally because the DC blocks differ (20 and 19 pF), and the trap capacitor charges to the difference through the switches with about 2.3 us at tt. The output follows the trap voltage. vg and the common mode settle within 0.25 us, and the precharge would not help, because it ties the pins to the IF nodes and the trap would start again from zero. The pretrim bench and the trim bench's LO term keep the same run length and take the settled value from three equal windows (0.3 to 1.5 us), with the trap's remaining charge as one pole and the output's slope against the trap. A trap that does not settle fails the run. At tt the pre-trim offset reads 0.290 mV, against 0.285 mV from the same estimate over 5 to 8 us of an 8 us run and 0.268 mV as the mean over 7.5 to 8 us (still rising). The trim bench's LO term moved from -0.354 to -0.001 mV, and cm_v is unchanged.
+
+### LO centre tap floating
+The centre tap of the on-chip LO termination (lo_mid between RLO1 and RLO2) floated, and the lattice balun leaves the common mode undefined at its design frequency. On the channel bench at tt the gates sat 217.5 degrees apart (454 and 426 mV of swing), and a -70 dBm tone at 202 MHz gave a 2 MHz output only 8.6 dB below the 1 MHz output of the 401 MHz tone. The tap is now bypassed to vssa by CLB, 8 MIM units of 30 by 30 um (14.6 pF, 55 ohm at 200 MHz). On a deck of the LO path alone at the four corners, a floating tap read 214.1 to 220.7 degrees, a grounded tap 183.8 degrees, 14.6 pF within 0.2 degrees of the grounded tap and about 10 pF within 0.25 to 0.36 degrees; 29 pF bought 0.1 degree more for twice the area. A capacitor rather than a direct ground keeps DC out of the termination, so a balun or driver with DC on its outputs draws nothing. The gain rose by 1.16 dB at 401 MHz and 1.39 dB at 406 MHz at tt, the trim code moved from 32 to 31 at every corner, and the power-down current is unchanged.
+
+### LO balun phase balance
+With the tap bypassed, the gates still sat 183.9 to 184.1 degrees apart over the corners and the fundamental rejection read 28.04 to 28.56 dB against the 30 dB project row. The lattice balun has its loss in l1 alone, and with an inductor Q of 15 the current through l1 lags by atan(1/15), 3.8 degrees. The switches, biased near threshold, turn that quadrature common mode into an f_LO term of the conductance (0.055 mS against 0.602 mS at 2 f_LO at tt). Attempts at tt, on a deck of the signal path from the operating point: the 14.6 pF bypass 28.36 dB, 29 pF 29.09 dB, the tap tied to vssa 29.63 dB, and lossless balun inductors 56.6 dB (a diagnostic only). No symmetric termination on chip can correct a phase error between the two balun outputs. The balun's capacitors were therefore retuned on a linear model of the lattice with its loads: c1 0.5% low and c2 4.5% high (5.60 and 5.88 pF) bring the outputs from 3.3% to 0.1% of quadrature common mode. On the channel bench the gates then read 180.16 degrees apart at tt and 180.36 at ss_hot, with swings equal within 1 mV, and the rejection 61.1 and 50.1 dB. The gains did not move (33.852 and 30.403 dB at tt). The same linear model puts the rejection near 30 dB for capacitor errors of 2% in opposite directions and for both inductors 5% off, so the datasheet gives the phase balance that the LO balun must hold.
+
+### Output common mode over corner and mismatch
+vcm was RVCM times the MP6 and replica currents, both from iref, so it followed the resistor corner (RVCM read 33.8, 36.4, 28.8 and 30.8 kohm at tt, ss_cold, ss_hot and ff_hot), and the common mode read 0.335 V at ss_hot. Over 20 samples on the common_mode bench it read 0.343 V mean with a sigma of 20.0 mV at ss_hot (lowest sample 0.311 V) and 0.432 V with 27.9 mV at ss_cold (highest 0.502 V). Runs with mismatch on one group of devices at a time put the spread in the TIA's CMFB (MCTAIL and MCTAILR 9.9 mV, MCMD and MCMO 10.5 mV) as much as in the vcm generator (MN1 2.9 mV, the replica-current sink 3.8 mV, MPB and MPR 4.2 mV).
+
+vcm is now 2/9 of vdda from nine equal 10 kohm res_high_po units (RTOP of 7, RVCM of 2, W=1.41), so it no longer follows the resistor corner: 0.36, 0.40 and 0.44 V at 1.62, 1.80 and 1.98 V, with the ratio within 0.2234 to 0.2240 over the corners. The top of the divider is switched by MPT, whose gate is level-shifted to vdda, so vcm is 0 V in power-down whatever vddd is. MN5 returns the replica's current from vcm as a matched sink, within 1.0 to 4.3% over the corners, and MN0 to MN4 are three times larger (W=24). The divider draws about 20 uA at 1.8 V, about 4 uA more than MP5 and MP6 did. The bias fix alone left one ss_cold sample at 0.288 V, from the CMFB's own offset. The TIA's first-stage loads and CMFB diodes are therefore lvt (which also serves the noise figure), with RCM at 20 squares (21 kohm) and CCM of 8 by 8 um (0.13 pF). RCM and CCM were chosen on the extracted common-mode margin at ss_cold and ss_hot:
+
+| RCM squares, CCM um | ss_cold | ss_hot |
+|---|---|---|
+| 30, 7 | 90.3 deg | 73.0 deg |
+| 15, 10 | 51.2 deg | 57.2 deg |
+| 15, 14 | 33.4 deg | 51.9 deg |
+| 20, 10 | 52.3 deg | 63.5 deg |
+| 15, 7 | 70.0 deg | 55.0 deg |
+| 20, 7 | 78.9 deg | 62.0 deg |
+| 20, 8 (taken) | 69.7 deg | 63.2 deg |
+
+Not taken, on the schematic: loads and CMFB diodes at L=2 (sigma 13.1 mV, margin 45.5 degrees at ss_hot), the same with RCM halved (8.4 mV, 45 degrees), CMFB tails at L=2 (common mode moved by -70 mV), and regular-Vt loads with RCM halved (9.7 mV, 63.6 degrees, but the loads are lvt for noise). Over 20 samples the common mode now reads 0.4061 V mean with a sigma of 12.5 mV at tt, 0.3618 V with 10.5 mV at ss_hot and 0.3642 V with 13.7 mV at ss_cold, so mean minus three sigma is 0.330 V at ss_hot and 0.323 V at ss_cold, and mean plus three sigma 0.444 V at tt. ff_hot was not sampled; with the same sigma its mean of 0.446 V would reach about 0.49 V. The common_mode bench runs the pre-trim circuit for 0.2 us and reads the common mode within 0.2 mV of the pretrim bench (0.36 mV at ss_cold), at 4 to 6 CPU s a sample, and fails if the common mode still moves by more than 1 mV.
+
+### Logic levels on vdda devices
+MOFFREF in the TIA, an L=0.15 pfet_01v8 on vdda gated by en, conducted 0.884 uA with vddd at 1.62 V and vdda at 1.98 V at ff_hot, and the TIA tail fell to 92.3 uA from 100.8 uA. At Vsg of 0.36 V at ff_hot a pfet_01v8 leaks 532 nA at L=0.15, 0.49 nA at L=0.35 and 0.019 nA at L=1. Every pfet on vdda whose gate is a logic-level signal, with its current in that case (operating point, ff_hot models, schematic cells):
+
+| Cell | Device | Gate | Change | Current |
+|---|---|---|---|---|
+| tia | MOFFREF | en | L from 0.15 to 1, in the layout too | 0.884 uA before, 17.5 pA after; tail 102.1 uA, as with equal supplies |
+| trim_dac | Moff (L=0.35) | en | none | 0.50 nA |
+| trim_dac | Mip0 to Mip5 (L=0.35) | t0 to t5 | none | 0.63 nA each, tb0 at 1.6 uV |
+| trim_dac | Mhip (L=0.35) | half | none | 0.63 nA |
+| comparator | Moff (L=0.35) | pre_en | none | 0.43 nA |
+| comparator | Mpi (L=0.35) | pre_en | none | 0.63 nA |
+| comparator | Mclp (L=0.35) | comp_clk | none | 0.64 nA, clkb at 0.7 uV |
+| bias | MPT | en through a level shifter on vdda | new | off whatever vddd is |
+
+The nfets driven by logic levels are off at 0 V and on at 1.62 V whatever vdda is. With vddd at 1.98 V and vdda at 1.62 V (ss_cold), every logic-driven pfet has Vgs of +0.36 V, and the TIA tail reads 91.1 uA as with equal supplies. The channel bench with the supplies apart is part of `make crossed` (Crossed corners, below).
+
+### Channel solver settings
+The channel deck's reltol of 5e-4 had been checked on the gains alone. At tt, on commit d55b740 with the mixer and TIA extracted, against reltol 1e-4 (170,622 time points): the offset read 0.84353 against 0.84224 mV and the drift 0.00573 against 0.00442 mV, within 0.05 mV, and the gains 32.689 and 28.906 against 32.725 and 28.946 dB (0.036 and 0.040 dB, rather than the 0.02 dB measured earlier against 3e-4). KLU in place of Sparse 1.3 read 0.84345 mV, 0.00568 mV, 32.689 and 28.907 dB with 8% less CPU (369 against 403 s), and the deck takes it. Gear integration took 135,691 time points against 92,796 and moved the gains by 0.07 dB; it was not taken. A maximum step of 300 or 400 ps in place of 200 ps changed neither the figures nor the cost, because the truncation error sets the step. rusage on the channel at tt shows 97,937 accepted and 39,030 rejected time points, 68% of the time in device evaluation and 17% in factoring.
+
+KLU also saves 6 to 12% on the pretrim, dac_settle, gain and model decks with the same figures (offset 0.2860 against 0.2866 mV, settling error 0.1045 in both, gains equal to 0.001 dB). It does not help the trim bench or the common_mode bench, whose short decks are set by their parse, and it breaks .noise, so the noise bench switches to it only for the transient after the noise analysis (its figures did not move). The gain bench now ends at 2 us with its window over 1 to 2 us, which reads the same gains to 0.001 dB as 1 to 3 us at tt and ss_hot, and the noise bench's gain run ends at 1.5 us with its window over 0.5 to 1.5 us (33.847 dB at tt either way).
 
 ## Unmet figures
 
