@@ -49,7 +49,7 @@ build/pex/%.spice: build/layout/%.gds scripts/extract.tcl
 
 # crossings of the locked corners, outside CI; the table lands in build/crossed/spec
 CROSSED_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_cold_rc_low,ff_hot_rc_high,logic_low_cold,logic_low_hot,logic_high_cold,logic_high_hot
-CROSSED_BENCHES := headroom stability tia_zin rfport dac comparator dac_settle gain powerdown
+CROSSED_BENCHES := headroom stability tia_zin rfport dac comparator dac_settle gain powerdown common_mode
 # the whole channel with vddd and vdda 0.36 V apart at the locked fast and slow corners
 CROSSED_CHANNEL_CORNERS := ff_hot_logic_low,ss_cold_logic_high
 crossed: all
