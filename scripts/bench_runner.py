@@ -2,6 +2,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 
 class BenchError(Exception):
     pass
@@ -17,6 +19,22 @@ def environment(names=()):
         if not os.path.isfile(values[name]):
             raise BenchError('no file %s' % values[name])
     return values
+
+
+def read_table(path, names, rows=2):
+    if not os.path.isfile(path):
+        raise BenchError('no data file %s' % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
+    if header[1:] != names or data.shape[1] != len(header) or data.shape[0] < rows:
+        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
+    if not np.all(np.isfinite(data)):
+        raise BenchError('%s holds a value that is not finite' % path)
+    return data
 
 
 def run_deck(folder, name, text):

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 import bench_runner
-from bench_runner import BenchError, environment, run_deck
+from bench_runner import BenchError, environment, read_table, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -50,22 +50,6 @@ SETTLING_BAND_MHZ = (0.1, 10.0)
 def dbm_to_volts(dbm):
     """Peak voltage of a tone of this power across a matched 50 ohm load."""
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
-
-
-def read_table(path, names):
-    if not os.path.isfile(path):
-        raise BenchError('no data file %s' % path)
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
-    if header[1:] != names or data.shape[1] != len(header) or data.shape[0] < 2:
-        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
-    if not np.all(np.isfinite(data)):
-        raise BenchError('%s holds a value that is not finite' % path)
-    return data
 
 
 def includes(header, netlist):

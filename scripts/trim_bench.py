@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 import bench_runner
-from bench_runner import BenchError, run_deck
+from bench_runner import BenchError, read_table, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -366,19 +366,7 @@ def plain_init(folder):
 
 
 def read_step(path):
-    if not os.path.isfile(path):
-        raise BenchError('no step file %s' % path)
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError('%s holds a line that is not numbers: %s' % (path, error))
-    if header[1:] != ['step_mv'] or data.shape[1] != 2 or data.shape[0] < 100:
-        raise BenchError('%s has columns %s' % (path, ' '.join(header)))
-    if not np.all(np.isfinite(data)):
-        raise BenchError('%s holds a value that is not finite' % path)
-    return data
+    return read_table(path, ['step_mv'], rows=100)
 
 
 def lo_deck(header, netlist, analog):
