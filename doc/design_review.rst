@@ -155,5 +155,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R19
      - The first-stage loads of the OTA (nfet_01v8, whose flicker is nearly flat to 1 MHz) carried 86% of the output noise at tt.
      - stretch
-     - The loads and the CMFB diodes are nfet_01v8_lvt at the same W/L. The noise figure estimate falls from 33.3 to 28.8 dB at tt and is still missed.
+     - The loads and the CMFB diodes are nfet_01v8_lvt at the same W/L. The noise figure estimate falls from 33.3 to 28.8 dB at tt with this change alone (27.6 dB with the LO fixes, 28.7 dB at ff_hot) and is still missed.
      - noise bench at every corner (noise_figure row, pending with its best figure); doc/notes.md gives the noise budget.

@@ -20,7 +20,7 @@ antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO
 | tia | two-stage Miller OTA with pfet_01v8_lvt inputs, resistive CMFB, R_F of 16.7 kohm, C_F, C_in (drawn) |
 | trim_dac | 6-bit binary-weighted pfet sources with steering pairs, half-step element, common-mode sink |
 | comparator | two resistively loaded preamp stages, StrongARM latch, SR latch |
-| bias | iref input with its power-down disconnect, vcm reference, 10 uA references |
+| bias | iref input with its power-down disconnect, vcm at 2/9 of vdda from a switched divider with the replica current returned, 10 uA references |
 | sar_ctrl | enable synchroniser, settling wait, successive approximation, cal_done |
 
 ## Ports
@@ -32,7 +32,7 @@ antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO
 | iref | in | 10 uA into the IP from a pfet source on vdda; disconnected in power-down |
 | clk_cal | in | 2 MHz calibration clock, CMOS at vddd |
 | en | in | enable, high is on, asynchronous |
-| bb_p, bb_n | out | differential baseband at vcm (0.4 V), for 2 pF on each pin |
+| bb_p, bb_n | out | differential baseband at vcm (2/9 of vdda, 0.4 V at 1.8 V), for 2 pF on each pin |
 | cal_done | out | high once the trim code is final, low in power-down |
 | trim5 to trim0 | out | trim code, mid-scale 32 |
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
@@ -45,14 +45,16 @@ The channel needs the network below on the RF pins and a balun on the LO pins. I
 | Part | Value |
 |---|---|
 | RF balun | lattice, 50 ohm to 2 kohm differential at 403.5 MHz: 124.7 nH (Q of 15) and 1.247 pF |
-| LO balun | any balun from 50 ohm to 400 ohm differential at 200 MHz (the benches use a lattice of 112.5 nH with a Q of 15 and 5.63 pF) |
+| LO balun | 50 ohm to 400 ohm differential at 200 MHz, outputs within 2 degrees of antiphase: a lattice of 112.5 nH (Q of 15) with 5.60 pF from the input to out_n and 5.88 pF from out_p to ground |
 | DC blocks | 20 pF on each RF pin |
 | IF-return trap | 3.25 uH in series with 1.3 nF across rf_p and rf_n, resonant at 2.45 MHz |
 | reference | 10 uA from a pfet current source on vdda into iref |
 
 The trap returns the IF current made by the switches at under 60 ohm per pin from 1 to 6 MHz, and it is open at DC. Without it the 20 pF blocks alone would be 8 kohm at 1 MHz.
 
-The common mode of the LO pins is set on chip. The centre tap of the 400 ohm termination is bypassed to vssa by 14.6 pF, so the gates are driven in antiphase whatever common mode the balun leaves, and the balun's own centre tap may be open, grounded or absent. The termination carries no DC current, so a DC level on the LO pins draws none. What remains is the balun's own phase balance. The lattice above has its loss in one arm only, and its inductor Q of 15 leaves 3.8 degrees, so the gates read 183.9 to 184.1 degrees apart over the corners. The f_LO term that this leaves in the switch conductance puts the 2 MHz output of a -70 dBm tone at 202 MHz 28.0 to 28.6 dB below the 1 MHz output of the 401 MHz tone (channel bench, lo_input as schematic). With lossless inductors in the same lattice, a run from the operating point at tt reads the gates 180.1 degrees apart and the rejection at 56.6 dB, so a balun with better phase balance raises it.
+The common mode of the LO pins is set on chip. The centre tap of the 400 ohm termination is bypassed to vssa by 14.6 pF, so the gates are driven in antiphase whatever common mode the balun leaves, and the balun's own centre tap may be open, grounded or absent. The termination carries no DC current, so a DC level on the LO pins draws none.
+
+What the chip cannot correct is a phase error between the two balun outputs, which reaches the gates as a common mode in quadrature and gives the switch conductance a term at f_LO. A -70 dBm tone at 202 MHz then reaches the IF at 2 MHz. A lattice with equal capacitors has its loss in one inductor arm, and with a Q of 15 its outputs sit 3.8 degrees from antiphase, which puts that 2 MHz output only 28 dB below the 1 MHz output of a 401 MHz tone. The capacitors above are retuned for balance with that loss, and the gates then sit 179.8 to 180.6 degrees apart over the corners, with a rejection of 47.0 to 57.8 dB. On a linear model of the lattice, capacitors within 1% keep the outputs within 1.6 degrees of antiphase (a rejection near 35 dB), while two capacitors or two inductors 2% off in opposite directions leave 3 degrees (near 30 dB).
 
 ## Calibration sequence
 
@@ -77,33 +79,35 @@ The range covers about 20 sigma of the pre-trim offset each way, and the compara
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 39ac4af with an empty HOME, on 2026-12-20: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, all three SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples at tt where the row says so. Under source, "extracted core" means the channel with the extracted mixer and TIA and the other cells as schematics, and "model" means the real-number model with its parameters from block runs that the same bench made at that corner.
+Every figure below is from `.ci/run` on a clean clone of commit da10622 with an empty HOME, on 2026-12-20: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, all three SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples where the row says so. Under source, "extracted core" means the channel with the extracted mixer and TIA and the other cells as schematics, and "model" means the real-number model with its parameters from block runs that the same bench made at that corner.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 29.62 dB (32.69 dB at tt) | ss_hot | extracted core |
-| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 27.24 dB | ss_hot | extracted core |
-| conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 29.58 dB | ss_hot | extracted mixer |
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 30.96 dB (33.84 dB at tt) | ss_hot | extracted core |
+| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 28.87 dB | ss_hot | extracted core |
+| conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 30.79 dB | ss_hot | extracted mixer |
+| phase of g_p against g_n at 200 MHz | 175 to 185 deg | 180.57 deg (179.76 at ss_cold) | ff_hot | extracted core |
+| fundamental rejection, 202 MHz against 401 MHz at -70 dBm | at least 30 dB | 46.96 dB | ss_cold | extracted core |
 | enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted core |
 | same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted core |
-| calibrated output offset | at most 4 mV | 0.90 mV | ss_cold | extracted core |
-| same, 5 mismatch samples | at most 4 mV | 1.30 mV | tt sample 5 | extracted core |
-| drift after cal_done, code held | at most 0.3 mV | 0.024 mV | ss_cold | extracted core |
-| same, 5 mismatch samples | at most 0.3 mV | 0.052 mV | tt sample 1 | extracted core |
-| trimmed output offset, abs(mean) + 3 sigma, 10,000 model channels | at most 8 mV | 2.84 mV | ff_hot | model |
-| trim range over four pre-trim sigmas, worse direction | at least 1 | 4.67 | ss_hot | transistor draws |
-| largest trim DAC step, output-referred | at most 4 mV | 1.25 mV | ss_cold | schematic |
-| same, 10 mismatch samples | at most 4 mV | 1.44 mV | tt sample 6 | schematic |
-| comparator offset sigma, 20 samples | at most 2 mV | 1.15 mV | tt | schematic |
-| preamp gain at the trip point | at least 20 | 29.1 | ss_hot | schematic |
-| pre-trim output offset sigma, 20 samples | reported | 1.38 mV | tt | extracted core |
-| phase margin, differential loop | at least 55 deg | 61.7 deg | ss_hot | extracted core |
-| phase margin, common-mode loop | at least 55 deg | 73.3 deg | ff_hot | extracted core |
-| enabled analog supply current | at most 0.6 mA | 0.445 mA | tt | extracted core |
-| analog power-down current | at most 1.5 uA | 0.0055 uA | ff_hot | extracted core |
-| model against transistors, conversion gain | at most 1 dB | 0.19 dB | ss_cold | model and extracted core |
-| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.14 dBm | ss_hot | model |
-| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 33.96 dB | ff_hot | extracted core, missed |
+| calibrated output offset | at most 4 mV | 0.32 mV | ss_cold | extracted core |
+| same, 5 mismatch samples | at most 4 mV | 1.80 mV | tt sample 5 | extracted core |
+| drift after cal_done, code held | at most 0.3 mV | 0.094 mV | ss_cold | extracted core |
+| same, 5 mismatch samples | at most 0.3 mV | 0.139 mV | tt sample 5 | extracted core |
+| trimmed output offset, abs(mean) + 3 sigma, 10,000 model channels | at most 8 mV | 3.39 mV | ff_hot | model |
+| trim range over four pre-trim sigmas, worse direction | at least 1 | 3.75 | ss_hot | transistor draws |
+| largest trim DAC step, output-referred | at most 4 mV | 1.21 mV | ss_cold | schematic |
+| same, 10 mismatch samples | at most 4 mV | 1.70 mV | tt sample 1 | schematic |
+| comparator offset sigma, 20 samples | at most 2 mV | 0.71 mV | tt | schematic |
+| preamp gain at the trip point | at least 20 | 30.4 | ss_hot | schematic |
+| pre-trim output offset sigma, 20 samples | reported | 1.51 mV | tt | extracted core |
+| phase margin, differential loop | at least 55 deg | 60.2 deg | ss_hot | extracted core |
+| phase margin, common-mode loop | at least 55 deg | 63.2 deg | ss_hot | extracted core |
+| enabled analog supply current | at most 0.6 mA | 0.452 mA | tt | extracted core |
+| analog power-down current | at most 1.5 uA | 0.0057 uA | ff_hot | extracted core |
+| model against transistors, conversion gain | at most 1 dB | 0.072 dB | ff_hot | model and extracted core |
+| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.64 dBm | ss_cold | model |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 28.75 dB | ff_hot | extracted core, missed |
 | failures of the SAR bench around the model | 0 | 0 of 10,863 cases | Icarus | RTL and model |
 | unknown SAR outputs after reset | 0 | 0 | Icarus | RTL |
 | SAR setup slack, slow and fast corners, 5% derate | at least 0 ns | 1.27 ns | ss_n40C_1v60 | routed layout |
@@ -111,30 +115,31 @@ Every figure below is from `.ci/run` on a clean clone of commit 39ac4af with an 
 | SAR routing and antenna violations | 0 | 0 | | routed layout |
 | SAR leakage (reported) | | 1540 nW | ff_100C_1v95 | routed layout |
 | IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | every corner | application circuit |
-| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.27 mV | ss_cold | extracted core |
-| headroom, smallest V_DS - V_DSsat | at least 50 mV | 134 mV | ff_hot | schematic |
-| TIA input impedance at 1 MHz | at most 200 ohm | 134 ohm | ss_cold | extracted core |
-| output common mode | 0.3 to 0.5 V | 0.335 V | ss_hot | extracted core |
-| same, 20 mismatch samples | 0.3 to 0.5 V | 0.478 V | tt sample 2 | extracted core |
+| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.10 mV | tt | extracted core |
+| headroom, smallest V_DS - V_DSsat | at least 50 mV | 157 mV | ss_cold | schematic |
+| TIA input impedance at 1 MHz | at most 200 ohm | 135 ohm | ss_cold | extracted core |
+| output common mode | 0.3 to 0.5 V | 0.361 V (0.447 V at ff_hot) | ss_hot | extracted core |
+| same, 20 mismatch samples | 0.3 to 0.5 V | 0.354 V | tt sample 19 | extracted core |
+| same, 20 mismatch samples at ss_hot and ss_cold | 0.3 to 0.5 V | 0.307 V | ss_cold sample 19 | extracted core |
 | DRC and LVS of the mixer and the TIA | clean, match | clean, match | | layout |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken from .noise at 1 MHz with one switch of each side frozen on, against the source noise of both sidebands carried by the conversion gain. It misses its stretch bound, and doc/notes.md gives the analysis and the attempts. The SAR's leakage is read at the hottest fast Liberty of the kit (100 C), 15 C above the specification's point. The flow does not time strobe against the clock at the gate that makes comp_clk.
 
 ## Curves
 
-The curves are made by scripts/datasheet_plots.py from the run folder of the sign-off run of 39ac4af (`make datasheet-plots`), at tt.
+The curves are made by scripts/datasheet_plots.py from the run folder of the sign-off run of da10622 (`make datasheet-plots`), at tt.
 
 ![Calibration at tt](calibration.png)
 
-The calibration transient of the channel bench (extracted core) from power-down with the LO running. en rises at 0, the MSB trial is set at 2.5 us, and cal_done rises at 6.0 us. The baseband is the mean over each LO period. The -70 dBm tones at 401 and 406 MHz start at 7.1 us.
+The calibration transient of the channel bench (extracted core) from power-down with the LO running. en rises at 0, the MSB trial is set at 2.5 us, and cal_done rises at 6.0 us. The baseband is the mean over each LO period. The -70 dBm tones at 401, 406 and 202 MHz start at 7.1 us.
 
 ![Conversion gain over the band](band.png)
 
-Conversion gain of the model from 401 to 406 MHz at -70 dBm. The channel bench reads 32.69 dB at 401 MHz and 28.93 dB at 406 MHz at tt on the extracted core, against 32.83 dB and 29.10 dB on the model.
+Conversion gain of the model from 401 to 406 MHz at -70 dBm. The channel bench reads 33.84 dB at 401 MHz and 30.39 dB at 406 MHz at tt on the extracted core, against 33.92 dB and 30.43 dB on the model.
 
 ![Trimmed offset](trim_histogram.png)
 
-Trimmed output offset of 10,000 model channels through the SAR. Each channel combines a pre-trim offset, a set of DAC bit weights and a comparator offset drawn from the trim bench's own transistor mismatch runs (24, 12 and 12 draws at each corner), so the histogram shows clusters of the shared draws.
+Trimmed output offset of 10,000 model channels through the SAR. Each channel combines a pre-trim offset, a set of DAC bit weights and a comparator offset drawn from the trim bench's own transistor mismatch runs (48 draws of each at every corner), so the histogram shows clusters of the shared draws.
 
 ![Two-tone response](two_tone.png)
 

@@ -181,7 +181,7 @@ The pre-trim offset was averaged over 0.5 to 1.5 us, and read -0.050 mV at tt ag
 The centre tap of the on-chip LO termination (lo_mid between RLO1 and RLO2) floated, and the lattice balun leaves the common mode undefined at its design frequency. On the channel bench at tt the gates sat 217.5 degrees apart (454 and 426 mV of swing), and a -70 dBm tone at 202 MHz gave a 2 MHz output only 8.6 dB below the 1 MHz output of the 401 MHz tone. The tap is now bypassed to vssa by CLB, 8 MIM units of 30 by 30 um (14.6 pF, 55 ohm at 200 MHz). On a deck of the LO path alone at the four corners, a floating tap read 214.1 to 220.7 degrees, a grounded tap 183.8 degrees, 14.6 pF within 0.2 degrees of the grounded tap and about 10 pF within 0.25 to 0.36 degrees; 29 pF bought 0.1 degree more for twice the area. A capacitor rather than a direct ground keeps DC out of the termination, so a balun or driver with DC on its outputs draws nothing. The gain rose by 1.16 dB at 401 MHz and 1.39 dB at 406 MHz at tt, the trim code moved from 32 to 31 at every corner, and the power-down current is unchanged.
 
 ### LO balun phase balance
-With the tap bypassed, the gates still sat 183.9 to 184.1 degrees apart over the corners and the fundamental rejection read 28.04 to 28.56 dB against the 30 dB project row. The lattice balun has its loss in l1 alone, and with an inductor Q of 15 the current through l1 lags by atan(1/15), 3.8 degrees. The switches, biased near threshold, turn that quadrature common mode into an f_LO term of the conductance (0.055 mS against 0.602 mS at 2 f_LO at tt). Attempts at tt, on a deck of the signal path from the operating point: the 14.6 pF bypass 28.36 dB, 29 pF 29.09 dB, the tap tied to vssa 29.63 dB, and lossless balun inductors 56.6 dB (a diagnostic only). No symmetric termination on chip can correct a phase error between the two balun outputs. The balun's capacitors were therefore retuned on a linear model of the lattice with its loads: c1 0.5% low and c2 4.5% high (5.60 and 5.88 pF) bring the outputs from 3.3% to 0.1% of quadrature common mode. On the channel bench the gates then read 180.16 degrees apart at tt and 180.36 at ss_hot, with swings equal within 1 mV, and the rejection 61.1 and 50.1 dB. The gains did not move (33.852 and 30.403 dB at tt). The same linear model puts the rejection near 30 dB for capacitor errors of 2% in opposite directions and for both inductors 5% off, so the datasheet gives the phase balance that the LO balun must hold.
+With the tap bypassed, the gates still sat 183.9 to 184.1 degrees apart over the corners and the fundamental rejection read 28.04 to 28.56 dB against the 30 dB project row. The lattice balun has its loss in l1 alone, and with an inductor Q of 15 the current through l1 lags by atan(1/15), 3.8 degrees. The switches, biased near threshold, turn that quadrature common mode into an f_LO term of the conductance (0.055 mS against 0.602 mS at 2 f_LO at tt). Attempts at tt, on a deck of the signal path from the operating point: the 14.6 pF bypass 28.36 dB, 29 pF 29.09 dB, the tap tied to vssa 29.63 dB, and lossless balun inductors 56.6 dB (a diagnostic only). No symmetric termination on chip can correct a phase error between the two balun outputs. The balun's capacitors were therefore retuned on a linear model of the lattice with its loads: c1 0.5% low and c2 4.5% high (5.60 and 5.88 pF) bring the outputs from 3.3% to 0.1% of quadrature common mode. On the channel bench the gates then read 180.16 degrees apart at tt and 180.36 at ss_hot, with swings equal within 1 mV, and the rejection 61.1 and 50.1 dB. The gains did not move (33.852 and 30.403 dB at tt). In the sign-off run of commit da10622 the gates read 179.76 to 180.57 degrees apart and the rejection 46.96 to 57.84 dB over the corners, and the model bench's switch run gives 0.007 to 0.013 mS at f_LO against 0.43 to 0.73 mS at 2 f_LO. The same linear model puts the rejection near 30 dB for two capacitors or two inductors 2% off in opposite directions, so the datasheet gives the phase balance that the LO balun must hold.
 
 ### Output common mode over corner and mismatch
 vcm was RVCM times the MP6 and replica currents, both from iref, so it followed the resistor corner (RVCM read 33.8, 36.4, 28.8 and 30.8 kohm at tt, ss_cold, ss_hot and ff_hot), and the common mode read 0.335 V at ss_hot. Over 20 samples on the common_mode bench it read 0.343 V mean with a sigma of 20.0 mV at ss_hot (lowest sample 0.311 V) and 0.432 V with 27.9 mV at ss_cold (highest 0.502 V). Runs with mismatch on one group of devices at a time put the spread in the TIA's CMFB (MCTAIL and MCTAILR 9.9 mV, MCMD and MCMO 10.5 mV) as much as in the vcm generator (MN1 2.9 mV, the replica-current sink 3.8 mV, MPB and MPR 4.2 mV).
@@ -198,7 +198,7 @@ vcm is now 2/9 of vdda from nine equal 10 kohm res_high_po units (RTOP of 7, RVC
 | 20, 7 | 78.9 deg | 62.0 deg |
 | 20, 8 (taken) | 69.7 deg | 63.2 deg |
 
-Not taken, on the schematic: loads and CMFB diodes at L=2 (sigma 13.1 mV, margin 45.5 degrees at ss_hot), the same with RCM halved (8.4 mV, 45 degrees), CMFB tails at L=2 (common mode moved by -70 mV), and regular-Vt loads with RCM halved (9.7 mV, 63.6 degrees, but the loads are lvt for noise). Over 20 samples the common mode now reads 0.4061 V mean with a sigma of 12.5 mV at tt, 0.3618 V with 10.5 mV at ss_hot and 0.3642 V with 13.7 mV at ss_cold, so mean minus three sigma is 0.330 V at ss_hot and 0.323 V at ss_cold, and mean plus three sigma 0.444 V at tt. ff_hot was not sampled; with the same sigma its mean of 0.446 V would reach about 0.49 V. The common_mode bench runs the pre-trim circuit for 0.2 us and reads the common mode within 0.2 mV of the pretrim bench (0.36 mV at ss_cold), at 4 to 6 CPU s a sample, and fails if the common mode still moves by more than 1 mV.
+Not taken, on the schematic: loads and CMFB diodes at L=2 (sigma 13.1 mV, margin 45.5 degrees at ss_hot), the same with RCM halved (8.4 mV, 45 degrees), CMFB tails at L=2 (common mode moved by -70 mV), and regular-Vt loads with RCM halved (9.7 mV, 63.6 degrees, but the loads are lvt for noise). Over 20 samples, before the LO bypass capacitor was added, the common mode read 0.4061 V mean with a sigma of 12.5 mV at tt, 0.3618 V with 10.5 mV at ss_hot and 0.3642 V with 13.7 mV at ss_cold. The capacitor changed the order of the devices, so each fixed-seed sample now falls on other devices, and in the sign-off run of commit da10622 the 20 samples read 0.3535 to 0.4284 V at tt (sigma 20.3 mV), 0.3166 to 0.3811 V at ss_hot (17.4 mV) and 0.3067 to 0.3886 V at ss_cold (22.2 mV). Samples 19 and 20 are the lowest at every corner. In sample 19 at ss_cold vcm reads 0.3529 V and the output 0.3067 V, so most of it is the CMFB's offset (-46 mV), not vcm. Over 60 samples of the common_mode bench on the same commit (outside CI, extracted core) the common mode reads 0.3585 V mean with a sigma of 16.7 mV at ss_cold, 0.3575 V with 13.0 mV at ss_hot, 0.4010 V with 15.3 mV at tt and 0.4425 V with 13.9 mV at ff_hot. Mean minus three sigma is 0.308 V at ss_cold and 0.318 V at ss_hot, and mean plus three sigma 0.484 V at ff_hot, so three sigma holds at every corner, with 8 mV to spare at ss_cold. Longer CMFB tail sources at the same W/L (L=2 and L=4) cut the sigma only to 17.5 and 17.2 mV over 60 schematic samples at ss_cold and moved the mean by -51 and -70 mV, because the tail current moves with L, and were not taken. The common_mode bench runs the pre-trim circuit for 0.2 us and reads the common mode within 0.2 mV of the pretrim bench (0.36 mV at ss_cold), at 4 to 6 CPU s a sample, and fails if the common mode still moves by more than 1 mV.
 
 ### Logic levels on vdda devices
 MOFFREF in the TIA, an L=0.15 pfet_01v8 on vdda gated by en, conducted 0.884 uA with vddd at 1.62 V and vdda at 1.98 V at ff_hot, and the TIA tail fell to 92.3 uA from 100.8 uA. At Vsg of 0.36 V at ff_hot a pfet_01v8 leaks 532 nA at L=0.15, 0.49 nA at L=0.35 and 0.019 nA at L=1. Every pfet on vdda whose gate is a logic-level signal, with its current in that case (operating point, ff_hot models, schematic cells):
@@ -217,14 +217,14 @@ MOFFREF in the TIA, an L=0.15 pfet_01v8 on vdda gated by en, conducted 0.884 uA 
 The nfets driven by logic levels are off at 0 V and on at 1.62 V whatever vdda is. With vddd at 1.98 V and vdda at 1.62 V (ss_cold), every logic-driven pfet has Vgs of +0.36 V, and the TIA tail reads 91.1 uA as with equal supplies. The channel bench with the supplies apart is part of `make crossed` (Crossed corners, below).
 
 ### Channel solver settings
-The channel deck's reltol of 5e-4 had been checked on the gains alone. At tt, on commit d55b740 with the mixer and TIA extracted, against reltol 1e-4 (170,622 time points): the offset read 0.84353 against 0.84224 mV and the drift 0.00573 against 0.00442 mV, within 0.05 mV, and the gains 32.689 and 28.906 against 32.725 and 28.946 dB (0.036 and 0.040 dB, rather than the 0.02 dB measured earlier against 3e-4). KLU in place of Sparse 1.3 read 0.84345 mV, 0.00568 mV, 32.689 and 28.907 dB with 8% less CPU (369 against 403 s), and the deck takes it. Gear integration took 135,691 time points against 92,796 and moved the gains by 0.07 dB; it was not taken. A maximum step of 300 or 400 ps in place of 200 ps changed neither the figures nor the cost, because the truncation error sets the step. rusage on the channel at tt shows 97,937 accepted and 39,030 rejected time points, 68% of the time in device evaluation and 17% in factoring.
+The channel deck's reltol of 5e-4 had been checked on the gains alone. At tt, on commit d55b740 with the mixer and TIA extracted, against reltol 1e-4 (170,622 time points): the offset read 0.84353 against 0.84224 mV and the drift 0.00573 against 0.00442 mV, within 0.05 mV, and the gains 32.689 and 28.906 against 32.725 and 28.946 dB (0.036 and 0.040 dB, rather than the 0.02 dB measured earlier against 3e-4). KLU in place of Sparse 1.3 read 0.84345 mV, 0.00568 mV, 32.689 and 28.907 dB with 8% less CPU (369 against 403 s), and the deck takes it. Gear integration took 135,691 time points against 92,796 and moved the gains by 0.07 dB; it was not taken. A maximum step of 300 or 400 ps in place of 200 ps changed neither the figures nor the cost, because the truncation error sets the step. rusage on the channel at tt shows 97,937 accepted and 39,030 rejected time points, 68% of the time in device evaluation and 17% in factoring. ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices (here the SAR's bridges and d_cosim), which is why a looser trtol option changed nothing. Its variable xtrtol sets that value. At tt on the circuit of commit 10e672c, against trtol 1 (339 s of analysis, gains 33.852 and 30.403 dB, offset 0.2990 mV, drift 0.0811 mV): trtol 2 took 295 s with the gains 0.011 and 0.010 dB lower and the offset and drift 0.002 mV lower; trtol 3 took 243 s but moved the gains by 0.025 dB; trtol 7 took 181 s and moved them by 0.064 dB; reltol 1e-4 with trtol 7 took 323 s and read within 0.003 dB and 0.001 mV of trtol 1. The deck sets xtrtol to 2. Damping the trapezoidal rule (xmu 0.45 and 0.35) moved the gains by 0.4 and 1.2 dB and the rejection by 20 dB, and saved nothing.
 
 KLU also saves 6 to 12% on the pretrim, dac_settle, gain and model decks with the same figures (offset 0.2860 against 0.2866 mV, settling error 0.1045 in both, gains equal to 0.001 dB). It does not help the trim bench or the common_mode bench, whose short decks are set by their parse, and it breaks .noise, so the noise bench switches to it only for the transient after the noise analysis (its figures did not move). The gain bench now ends at 2 us with its window over 1 to 2 us, which reads the same gains to 0.001 dB as 1 to 3 us at tt and ss_hot, and the noise bench's gain run ends at 1.5 us with its window over 0.5 to 1.5 us (33.847 dB at tt either way).
 
 ## Unmet figures
 
 ### Noise figure (stretch row)
-The estimate from .noise with the switches frozen on reads 34.0 to 35.3 dB over the corners (extracted core) against the stretch bound of 15 dB. At ff_hot, with the TIA and mixer as schematics, the output noise at 1 MHz is 705 nV/sqrt(Hz) differential, and the 50 ohm source gives about 13.5 nV/sqrt(Hz) a sideband at the output. The contributions that .noise prints at a summary point put 85% of the output noise power in the two first-stage loads of the OTA (MLDP, MLDN, nfet_01v8 W=22 L=1, mostly flicker), 11% in the input pair and 3% in the two conducting switches.
+The estimate from .noise with the switches frozen on read 34.0 to 35.3 dB over the corners (extracted core) against the stretch bound of 15 dB, and after a fourth attempt (below) it reads 26.5 to 28.7 dB (sign-off run of commit da10622). At ff_hot, with the TIA and mixer as schematics, the output noise at 1 MHz is 705 nV/sqrt(Hz) differential, and the 50 ohm source gives about 13.5 nV/sqrt(Hz) a sideband at the output. The contributions that .noise prints at a summary point put 85% of the output noise power in the two first-stage loads of the OTA (MLDP, MLDN, nfet_01v8 W=22 L=1, mostly flicker), 11% in the input pair and 3% in the two conducting switches.
 
 Three attempts were run on the noise bench at ff_hot, with the TIA and mixer as schematics (33.8 dB before any change, against 34.0 dB extracted). Each was a copy of the cells in a scratch folder, and none changed the committed cells.
 
@@ -238,49 +238,94 @@ Three attempts were run on the noise bench at ff_hot, with the TIA and mixer as 
 
 The best figure, 28.0 dB, is still 13 dB above the bound. With the TIA made noiseless, the two conducting switches alone give 111 nV/sqrt(Hz) at the output in that run, which is a noise figure of 18.4 dB. Wider switches raise the conversion gain and the switch noise together (attempt 3), so the floor stays near 18 dB for this mixer at its LO drive, and 15 dB is out of reach without a different mixer. None of the attempts was taken into the design, because each still misses the bound by more than 10 dB, and attempts 2 and later halve the output-stage current that the phase margin and DAC settling were sized on. The row is a stretch row and gates nothing.
 
+A fourth attempt, from the analysis above, made the first-stage loads and the CMFB diodes (MLDP, MLDN, MCMD, MCMO) nfet_01v8_lvt at the same W/L, with no change of current. It was taken into the design together with the CMFB changes of the output common mode fix, because it holds stability, headroom, gain and the calibration at every corner. The replica (MREP) was left at nfet_01v8, because the replica must track the switches' threshold (DR7); it was not run as lvt.
+
+| Attempt | Change | nf_db at tt | nf_db at ff_hot |
+|---|---|---|---|
+| before | | 33.3 | 34.0 |
+| 4 | lvt loads and CMFB diodes, RCM 21 kohm and CCM 0.13 pF, extracted core | 28.77 | 30.18 |
+| 4, with the LO fixes | the same, with the centre tap bypassed and the LO balun balanced, which raise the conversion gain | 27.61 | 28.75 |
+
+The noise budget at 1 MHz after attempt 4, from the per-device contributions of a summary noise analysis of the noise bench's circuit (schematic cells, before the LO fixes; circuit noise 489.9 and 453.8 nV/sqrt(Hz) at tt and ff_hot, against 528.5 and 485.9 extracted):
+
+| Source | tt | ff_hot |
+|---|---|---|
+| OTA first-stage loads (MLDP, MLDN) | 62.7% (388 nV/sqrt(Hz)) | 64.0% (363) |
+| OTA input pair | 28.0% (259) | 26.7% (235) |
+| other OTA devices | 1.9% (68) | 1.9% (63) |
+| the two conducting switches | 6.9% (129) | 6.9% (119) |
+| resistors | 0.2% (23) | 0.3% (24) |
+| bias, DAC and comparator | 0.2% (20) | 0.2% (19) |
+| RF network | under 0.1% (9) | under 0.1% (8) |
+| 50 ohm source, both sidebands | 0.27% (27.3) | 0.19% (21.3) |
+
+The loads still dominate. Longer loads (L=2) cost the common-mode margin (45 degrees at ss_hot), and source degeneration of the loads was not finished. The best figure, 26.5 dB at ss_cold and 28.7 dB at ff_hot, is still 11.5 to 13.7 dB above the bound, and the switch floor near 18 dB stands, so the row stays on signoff/pending as out of reach with four recorded attempts.
+
 ## Open items
 
 The rfport bench reaches its operating point only through ngspice's transient fallback (noted by the sign-off run). Its rf_side_ohm comes from the linear application network and does not depend on that point, but if_node_ohm does.
 
+With vdda below vddd, a high comparator output (vdda level) drives a kit buffer on vddd whose pfet is not fully off: 103 nA of vddd current at ff and 85 C with vdda at 1.62 V and vddd at 1.98 V, 0.28 nA at tt, while the output is high (the latch keeps its last state in power-down). The logic level is right both ways. A level shifter on vddd inside the comparator would remove it, at the cost of a new port on the comparator and the top; it is not built.
+
+The fundamental rejection rests on the LO balun's phase balance. The linear model of the lattice with its loads keeps the outputs within 1.6 degrees of antiphase for capacitors within 1% (a rejection near 35 dB), and leaves 3 degrees (near 30 dB) for two capacitors or two inductors 2% off in opposite directions, so the application circuit asks for the balance rather than for parts alone (datasheet).
+
+The headroom bench reads the StrongARM input pair (MSa, MSb) with the clock low, when it carries no current, so its margin there is a static reading.
+
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches once, outside CI, at fourteen crossings of the locked corners (benches/crossed.toml): sf and fs at 1.62 V and -20 C and at 1.98 V and 85 C; ss at 1.98 V and ff at 1.62 V, each at -20 and 85 C; ss at 1.62 V and -20 C with low resistors and capacitors, ff at 1.98 V and 85 C with high ones; and the supplies apart at tt, vddd 1.62 V with vdda 1.98 V and the reverse, each at -20 and 85 C. The table is from that run on commit 0c9d2b8, with the mixer and the TIA extracted by scripts/extract.tcl (the headroom from their schematics); it took 6.4 minutes on eight cores and 46.4 CPU minutes. The conversion gain (gain bench) reads at least 31.07 dB at 401 MHz (ss_cold_rc_low) and 28.09 dB at 406 MHz (ss_high_hot) against 26 dB.
+`make crossed` runs each block's shortest benches once, outside CI, at fourteen crossings of the locked corners (benches/crossed.toml): sf and fs at 1.62 V and -20 C and at 1.98 V and 85 C; ss at 1.98 V and ff at 1.62 V, each at -20 and 85 C; ss at 1.62 V and -20 C with low resistors and capacitors, ff at 1.98 V and 85 C with high ones; and the supplies apart at tt, vddd 1.62 V with vdda 1.98 V and the reverse, each at -20 and 85 C. It then runs the channel bench with the supplies apart at the locked fast and slow corners: vddd 1.62 V with vdda 1.98 V at ff_hot, and vddd 1.98 V with vdda 1.62 V at ss_cold. The tables are from that run on commit bbd02ea, with the mixer and the TIA extracted by scripts/extract.tcl (the headroom from their schematics). It took 10.8 minutes on eight cores and 47 CPU minutes.
 
 | Block | Figure | Worst crossing | Worst | Limit | Result |
 |---|---|---|---|---|---|
-| headroom | headroom.margin_mv | fs_hot | 79 mV | at least 50 mV | pass |
-| tia | stability.pm_dm_deg | ss_cold_rc_low | 64.7 deg | at least 55 deg | pass |
-| tia | stability.pm_cm_deg | fs_hot | 59.10 deg | at least 55 deg | pass |
-| tia | tia_zin.zin_ohm | ff_hot_rc_high | 167.9 ohm | at most 200 ohm | pass |
+| headroom | headroom.margin_mv | sf_cold | 135.8 mV | at least 50 mV | pass |
+| tia | stability.pm_dm_deg | logic_low_cold | 63.2 deg | at least 55 deg | pass |
+| tia | stability.pm_cm_deg | ss_cold_rc_low | 67.8 deg | at least 55 deg | pass |
+| tia | tia_zin.zin_ohm | ff_hot_rc_high | 167.3 ohm | at most 200 ohm | pass |
 | application | rfport.rf_side_ohm | sf_cold | 53.08 ohm | at most 125 ohm | pass |
-| trim_dac | dac.step_mv | ff_hot_rc_high | 1.346 mV | at most 4 mV | pass |
-| comparator | comparator.gain | ss_cold_rc_low | 32.91  | at least 20  | pass |
-| trim_dac, tia, comparator | dac_settle.error_mv | fs_cold | 0.302 mV | at most 0.5 mV | pass |
-| all cells | powerdown.idd_ua | ff_hot_rc_high | 0.0055 uA | at most 1.5 uA | pass |
-| mixer, tia | gain.conv_gain_db | ss_cold_rc_low | 31.07 dB | at least 26 dB | pass |
-| mixer, tia | gain.conv_gain_406_db | ss_high_hot | 28.09 dB | at least 26 dB | pass |
+| trim_dac | dac.step_mv | ff_hot_rc_high | 1.419 mV | at most 4 mV | pass |
+| comparator | comparator.gain | ss_cold_rc_low | 33.55 | at least 20 | pass |
+| trim_dac, tia, comparator | dac_settle.error_mv | ff_low_hot | 0.157 mV | at most 0.5 mV | pass |
+| all cells | powerdown.idd_ua | ff_hot_rc_high | 0.0057 uA | at most 1.5 uA | pass |
+| mixer, tia | gain.conv_gain_db | ss_cold_rc_low | 32.33 dB | at least 26 dB | pass |
+| mixer, tia | gain.conv_gain_406_db | ss_high_hot | 29.47 dB | at least 26 dB | pass |
+| bias, tia | common_mode.cm_v | sf_cold, logic_low_cold | 0.3618 and 0.4493 V | 0.3 to 0.5 V | pass |
 
-Every row holds at every crossing, with the supplies apart too. Two earlier runs of this table failed or came close. On commit 1b36518 the TIA input impedance read 522 ohm at fs_hot and 247 ohm at ff_low_hot, which was the bench's vcm (TIA input impedance bench, above). On commit b0041e8, with the 2.2 mV DAC step, the DAC settling error reached 0.486 mV at fs_hot against 0.5 mV.
+The common mode follows vdda: 0.362 to 0.365 V at every crossing at 1.62 V and 0.446 to 0.449 V at every crossing at 1.98 V.
+
+| Channel figure | ff_hot, vddd 1.62 V, vdda 1.98 V | ss_cold, vddd 1.98 V, vdda 1.62 V | Limit |
+|---|---|---|---|
+| cal_time_us | 6.003 | 6.003 | at most 8 |
+| final_offset_mv | 0.271 | 0.321 | at most 4 |
+| post_cal_drift_mv | 0.041 | 0.104 | at most 0.3 |
+| idd_ma | 0.478 | 0.423 | (0.6 at tt) |
+| conv_gain_db | 31.98 | 35.34 | at least 26 |
+| conv_gain_406_db | 29.98 | 30.31 | at least 26 |
+| fundamental_rejection_db | 47.28 | 46.96 | at least 30 |
+| lo_gate_phase_deg | 180.57 | 179.76 | 175 to 185 |
+| trim_code | 31 | 31 | |
+
+Every row holds at every crossing, with the supplies apart too. Earlier runs of this table failed or came close. On commit 1b36518 the TIA input impedance read 522 ohm at fs_hot and 247 ohm at ff_low_hot, which was the bench's vcm (TIA input impedance bench, above). On commit b0041e8, with the 2.2 mV DAC step, the DAC settling error reached 0.486 mV at fs_hot against 0.5 mV. Before the change of MOFFREF (Logic levels on vdda devices), the TIA tail fell by 8.4% with vddd at 1.62 V and vdda at 1.98 V at ff_hot, which the table of commit 0c9d2b8 did not show, because no bench read the tail current.
 
 ## CPU time
 
-The sign-off of commit 39ac4af (.ci/run on a clean clone, empty HOME, 8 cores), the first with the model, trim, SAR and flow benches and all four planted faults, took 1,584 s of wall time (26.4 minutes) and 9,777 CPU seconds (user 9,589 s, sys 188 s), about 163 CPU minutes, inside the CI budget of 30 minutes and 180 CPU minutes. At 163 CPU minutes a 2-core machine would need a little over 80 minutes. The sign-off of commit 5f60829, which only moves the deck runner of the model and trim benches into a shared module, took 1,652 s (27.5 minutes) and 10,145 CPU seconds (user 9,956 s, sys 189 s), about 169 CPU minutes, and every figure of the channel configuration came out as in the run of 39ac4af. The sign-off of commit d5f3d18, in which the two bench scripts also share the Icarus run of the model, took 1,613 s (26.9 minutes) and 10,055 CPU seconds (user 9,861 s, sys 194 s), about 168 CPU minutes, with the same figures to the printed precision. The table gives each bench's time over all its runs in that sign-off, from the start and end of its run folders. Each ngspice run is one thread, so on the full machine this is close to its CPU time. The flow runs at all four corners because the logic_leakage row names no corners, and each of its runs uses two threads, so its CPU time is somewhat above its wall time.
+The sign-off of commit da10622 (.ci/run on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) took 1,117 s of wall time (18.6 minutes) and 6,518 CPU seconds (user 6,377 s, sys 141 s), about 109 CPU minutes, against the target of 25 minutes and 150 CPU minutes. At 109 CPU minutes a 2-core machine would need about 55 minutes. The table gives each bench's time over all its runs in that sign-off, from the first and last file of each run folder. Each ngspice run is one thread, so on the full machine this is close to its CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| channel | 9 | 80.4 |
-| flow | 4 | 14.5 |
-| pretrim | 24 | 12.3 |
-| noise | 4 | 10.0 |
-| trim | 4 | 9.4 |
-| trim under the planted DAC fault | 4 | 9.5 |
-| dac_settle | 4 | 6.4 |
-| model | 4 | 5.9 |
-| gain (mixer configuration) | 4 | 4.6 |
-| comparator | 24 | 4.1 |
-| dac | 14 | 3.0 |
-| sar | 1 | 0.7 |
+| channel | 9 | 45.4 |
+| pretrim | 24 | 11.1 |
+| trim under the planted DAC fault | 4 | 6.9 |
+| trim | 4 | 6.7 |
+| noise | 4 | 6.0 |
+| dac_settle | 4 | 6.0 |
+| model | 4 | 5.2 |
+| comparator | 24 | 4.7 |
+| dac | 14 | 4.2 |
+| common_mode | 40 | 3.4 |
+| flow | 1 | 3.3 |
+| gain (mixer configuration) | 4 | 2.3 |
+| sar, and the SAR bench under its planted fault | 2 | 1.3 |
 | stability (both configurations) | 8 | 0.6 |
-| powerdown, tia_zin, headroom, rfport | 13 | 0.3 |
+| powerdown, tia_zin, headroom, rfport, sar_reset, powerdown under its planted fault | 15 | 0.3 |
 
-The sign-off of commit 0c9d2b8, before these benches, took 1,197 s (20.0 minutes) and 7,295 CPU seconds, about 122 CPU minutes, and that of fdb7540 1,260 s and about 119 CPU minutes. The run before these, on commit 1b36518, took 36.8 minutes and about 256 CPU minutes, 162.5 of them in the channel. Each change was checked at tt against the run before it. The channel run ends at 10.1 us in place of 17 us, with the step set by the truncation error up to 200 ps (23.5 to about 9 CPU minutes on the schematic core). The drawn cells are simulated from scripts/extract.tcl with their fingers merged (a channel run from 14.8 to 9.0 minutes at tt, alone), and the channel deck sets reltol 5e-4 (18% fewer steps). The pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute), the dac_settle bench takes it too (7.5 to 2.7 minutes), and the noise and gain benches take a step up to 100 ps at reltol 3e-4 (3.9 to 1.7 and 2.0 to 1.0 minutes a run).
+The sign-off of commit d5f3d18 took 1,613 s and 10,055 CPU seconds (about 168 CPU minutes), of which the channel took 80.4 and the flow, run at all four corners, 14.5 minutes. The difference comes from the flow running once (logic_leakage names the tt corner), the channel deck's solver settings (KLU and trtol 2, about 21% less CPU a run, Channel solver settings above), KLU on the pretrim, dac_settle, gain and model decks, and the gain and noise benches ending once their window has passed, against the new common_mode bench, the 48 draws of the trim bench and the bias cell in the block benches. The sign-off of commit 0c9d2b8, before the model and trim benches, took 1,197 s and about 122 CPU minutes, and the run before that, on commit 1b36518, 36.8 minutes and about 256 CPU minutes. Each change was checked at tt against the run before it. The channel run ends at 10.1 us in place of 17 us, with the step set by the truncation error up to 200 ps (23.5 to about 9 CPU minutes on the schematic core). The drawn cells are simulated from scripts/extract.tcl with their fingers merged (a channel run from 14.8 to 9.0 minutes at tt, alone). The pre-trim bench ends at 1.5 us with the same step control (about 4 to 1 minute), the dac_settle bench takes it too (7.5 to 2.7 minutes), and the noise and gain benches take a step up to 100 ps at reltol 3e-4 (3.9 to 1.7 and 2.0 to 1.0 minutes a run).
