@@ -8,6 +8,25 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PARAMS = '.param vdd=1.8 vddd=1.8'
 
+# baluns, DC blocks and iref source of benches/application.inc as plain resistors
+APPLICATION = '''
+.subckt rf_balun in out_p out_n
+r1 in out_p 1k
+r2 out_n 0 1k
+.ends
+.subckt lo_balun in out_p out_n
+r1 in out_p 1k
+r2 out_n 0 1k
+.ends
+.subckt rf_network bal_p bal_n rf_p rf_n
+r1 bal_p rf_p 1k
+r2 bal_n rf_n 1k
+.ends
+.subckt iref_source vdda vref_supply out
+r1 vdda out 100k
+.ends
+'''
+
 
 def run(bench, cells, drop_includes=False):
     with open(os.path.join(ROOT, 'benches', bench)) as handle:

@@ -1,25 +1,7 @@
 """Checks of the measurement in benches/common_mode.sp on stand-in cells."""
 import unittest
 
-from deck_runner import figure, run
-
-NETWORK = '''
-.subckt rf_balun in out_p out_n
-r1 in out_p 1k
-r2 0 out_n 1k
-.ends
-.subckt lo_balun in out_p out_n
-r1 in out_p 1k
-r2 0 out_n 1k
-.ends
-.subckt rf_network bal_p bal_n rf_p rf_n
-r1 bal_p rf_p 1k
-r2 bal_n rf_n 1k
-.ends
-.subckt iref_source vdda vref_supply out
-r1 out 0 100k
-.ends
-'''
+from deck_runner import APPLICATION, figure, run
 
 
 def channel(plus, minus, ripple=0.02, slope=0.0):
@@ -38,24 +20,24 @@ rn src_n bb_n 100
 class CommonModeBenchTest(unittest.TestCase):
 
     def test_known_common_mode(self):
-        code, output = run('common_mode.sp', [NETWORK, channel(0.40, 0.30)], drop_includes=True)
+        code, output = run('common_mode.sp', [APPLICATION, channel(0.40, 0.30)], drop_includes=True)
         self.assertEqual(code, 0, output)
         self.assertAlmostEqual(figure(output, 'cm_v'), 0.35, delta=2e-4)
 
     def test_sides_in_both_orders(self):
         for plus, minus in ((0.47, 0.29), (0.29, 0.47)):
-            code, output = run('common_mode.sp', [NETWORK, channel(plus, minus)], drop_includes=True)
+            code, output = run('common_mode.sp', [APPLICATION, channel(plus, minus)], drop_includes=True)
             self.assertEqual(code, 0, output)
             self.assertAlmostEqual(figure(output, 'cm_v'), 0.38, delta=2e-4)
 
     def test_moving_common_mode_fails(self):
         # 0.1 V/us moves the mean by 2.5 mV between the two halves of the window
-        code, output = run('common_mode.sp', [NETWORK, channel(0.4, 0.4, slope=1e5)], drop_includes=True)
+        code, output = run('common_mode.sp', [APPLICATION, channel(0.4, 0.4, slope=1e5)], drop_includes=True)
         self.assertNotEqual(code, 0)
         self.assertNotIn('cm_v =', output)
 
     def test_missing_channel_fails(self):
-        code, output = run('common_mode.sp', [NETWORK], drop_includes=True)
+        code, output = run('common_mode.sp', [APPLICATION], drop_includes=True)
         self.assertNotIn('cm_v =', output)
 
 

@@ -7,22 +7,7 @@ import unittest
 import deck_runner
 from deck_runner import ROOT, figure
 
-APPLICATION = '''
-.subckt rf_balun in out_p out_n
-r1 in out_p 1k
-r2 out_n 0 1k
-.ends
-.subckt lo_balun in out_p out_n
-r1 in out_p 1k
-r2 out_n 0 1k
-.ends
-.subckt rf_network bal_p bal_n rf_p rf_n
-r1 bal_p rf_p 1k
-r2 bal_n rf_n 1k
-.ends
-.subckt iref_source vdda vref_supply out
-r1 vdda out 100k
-.ends
+KIT_CELLS = '''
 .subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
 e1 X VGND A VGND 1
 .ends
@@ -73,7 +58,7 @@ bbn bb_n 0 v = 0.4 - v(settled) / 2
 
 
 def run(cells):
-    return deck_runner.run('dac_settle.sp', [APPLICATION] + cells, drop_includes=True)
+    return deck_runner.run('dac_settle.sp', [deck_runner.APPLICATION, KIT_CELLS] + cells, drop_includes=True)
 
 
 def residual_mv(step_mv, tau_out, tau_preamp, start, stop, points=501):

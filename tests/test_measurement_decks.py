@@ -73,19 +73,9 @@ class HeadroomTest(unittest.TestCase):
         raise AssertionError('no device list in benches/headroom.sp')
 
     def cells(self, margins, drop=None):
-        models = '''
-.subckt sky130_fd_pr__nfet_01v8 d g s b
-msky130_fd_pr__nfet_01v8 d g s b nm w=1u l=1u
-.ends
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
-msky130_fd_pr__nfet_01v8_lvt d g s b nm w=1u l=1u
-.ends
-.subckt sky130_fd_pr__pfet_01v8 d g s b
-msky130_fd_pr__pfet_01v8 d g s b pm w=1u l=1u
-.ends
-.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
-msky130_fd_pr__pfet_01v8_lvt d g s b pm w=1u l=1u
-.ends
+        models = ''.join('.subckt sky130_fd_pr__%s d g s b\nmsky130_fd_pr__%s d g s b %s w=1u l=1u\n.ends\n'
+                         % (name, name, name[0] + 'm')
+                         for name in ['nfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8', 'pfet_01v8_lvt']) + '''
 .model nm nmos level=1 vto=0.5 kp=1e-4
 .model pm pmos level=1 vto=-0.5 kp=1e-4
 '''
