@@ -196,6 +196,7 @@ proc place {cell inst x y nets layer} {
     load $::topcell
     box [q $x]um [q $y]um [q $x]um [q $y]um
     getcell [sub $cell] child 0 0
+    identify $inst
     foreach {role pos} $term($cell) {
         set net [expr {[dict exists $nets $role] ? [dict get $nets $role] : $role}]
         lappend stubs($net) [list [expr {$x + [lindex $pos 0]}] [expr {$y + [lindex $pos 1]}] $layer]
