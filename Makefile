@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := bias mixer lo_input tia trim_dac comparator
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/xschem/%_op.spice)
 
 .PHONY: all setup netlists logic layouts channel crossed test clean
 all: setup netlists logic layouts
@@ -26,9 +26,9 @@ build/xschem/%.spice: xschem/%.sch
 
 # drawn cells, each written by its Magic script as CELL.gds in build/layout
 DRAWN := mixer tia lo_input
-layouts: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/pex/%.spice) $(DRAWN:%=build/xschem/%_op.spice)
+layouts: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/pex/%.spice)
 
-# schematic copies of the drawn cells under their own names, for benches that read device operating points
+# schematic copies of the cells under their own names, for benches that read device operating points
 build/xschem/%_op.spice: build/xschem/%.spice
 	sed -e 's/^\.subckt $* /.subckt $*_op /I' $< > $@
 

@@ -1,15 +1,15 @@
 antsubrx headroom: smallest V_DS - V_DSsat over pairs, tails, loads, bleeds, mirrors, DAC sources, the latch pair and the replica feed
 .include $ROOT/benches/application.inc
-.include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/lo_input.spice
-.include $ROOT/build/xschem/trim_dac.spice
-.include $ROOT/build/xschem/comparator.spice
 
-* The drawn mixer and TIA come from their schematics under their own names, because an
-* extraction renumbers the devices whose margins are read here. It adds capacitance only,
-* so the operating point is the same.
+* The drawn cells whose margins are read here come from their schematics under their own names,
+* because an extraction renumbers the devices. It adds capacitance only, so the operating point
+* is the same.
+.include $ROOT/build/xschem/bias_op.spice
 .include $ROOT/build/xschem/mixer_op.spice
 .include $ROOT/build/xschem/tia_op.spice
+.include $ROOT/build/xschem/trim_dac_op.spice
+.include $ROOT/build/xschem/comparator_op.spice
 
 vdda vdda 0 {vdd}
 vref vref_supply 0 {vdd}
@@ -35,12 +35,12 @@ xrfbal rf_in bal_p bal_n rf_balun
 xrfnet bal_p bal_n rf_p rf_n rf_network
 xiref vdda vref_supply iref iref_source
 
-xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias
+xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias_op
 xlo lo_p lo_n g_p g_n vg enb 0 lo_input
 xmix rf_p rf_n if_p if_n g_p g_n vg vcm ib_mix 0 vdda 0 mixer_op
 xtia if_p if_n bb_p bb_n bb_p bb_n vcm ib_tia en enb vdda 0 tia_op
-xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac
-xcmp bb_p bb_n clk pre_en cmp_out ib_cmp vdda 0 comparator
+xdac t0 t1 t2 t3 t4 t5 half if_p if_n ib_dac en enb vdda 0 trim_dac_op
+xcmp bb_p bb_n clk pre_en cmp_out ib_cmp vdda 0 comparator_op
 cbp bb_p 0 2p
 cbn bb_n 0 2p
 

@@ -80,11 +80,11 @@ class HeadroomTest(unittest.TestCase):
 .model pm pmos level=1 vto=-0.5 kp=1e-4
 '''
         ports = {
-            'xbias': 'bias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda vssa',
+            'xbias': 'bias_op iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda vssa',
             'xmix': 'mixer_op rf_p rf_n if_p if_n g_p g_n vg vcm ib pch vdda vssa',
             'xtia': 'tia_op if_p if_n bb_p bb_n drv_p drv_n vcm ib en enb vdda vssa',
-            'xdac': 'trim_dac t0 t1 t2 t3 t4 t5 half iout_p iout_n ib en enb vdda vssa',
-            'xcmp': 'comparator inp inn clk pre_en out ib vdda vssa',
+            'xdac': 'trim_dac_op t0 t1 t2 t3 t4 t5 half iout_p iout_n ib en enb vdda vssa',
+            'xcmp': 'comparator_op inp inn clk pre_en out ib vdda vssa',
         }
         bodies = {cell: [] for cell in ports}
         for index, device in enumerate(self.devices()):
