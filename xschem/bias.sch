@@ -45,10 +45,6 @@ C {lab_pin.sym} 800 0 0 0 {name=l11 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 0 0 0 {name=CVCM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {1.8 pF filters LO
 ripple from the replica} 1035 45 0 0 0.2 0.2 {}
-C {capa.sym} -280 230 0 0 {name=CW1 m=1 value=5f}
-T {estimated wire load} -260 250 0 0 0.2 0.2 {}
-C {capa.sym} 1240 0 0 0 {name=CW2 m=1 value=20f}
-T {estimated wire load} 1255 45 0 0 0.2 0.2 {}
 C {lab_wire.sym} -400 -120 0 1 {name=l12 lab=nref}
 N -900 -400 680 -400 {lab=vdda}
 N 680 -400 820 -400 {lab=vdda}
@@ -64,8 +60,7 @@ N -400 40 -340 40 {lab=nref}
 N -340 40 -340 100 {lab=nref}
 N -360 100 -340 100 {lab=nref}
 N -340 100 -340 170 {lab=nref}
-N -340 170 -280 170 {lab=nref}
-N -280 170 -200 170 {lab=nref}
+N -340 170 -200 170 {lab=nref}
 N -200 170 0 170 {lab=nref}
 N 0 170 200 170 {lab=nref}
 N 200 170 400 170 {lab=nref}
@@ -75,22 +70,19 @@ N 0 100 0 170 {lab=nref}
 N 200 100 200 170 {lab=nref}
 N 400 100 400 170 {lab=nref}
 N 640 100 640 170 {lab=nref}
-N -280 170 -280 200 {lab=nref}
 N -900 100 -660 100 {lab=enb}
 N -900 300 -620 300 {lab=vssa}
 N -620 300 -400 300 {lab=vssa}
-N -400 300 -280 300 {lab=vssa}
-N -280 300 -160 300 {lab=vssa}
+N -400 300 -160 300 {lab=vssa}
 N -160 300 40 300 {lab=vssa}
 N 40 300 240 300 {lab=vssa}
 N 240 300 440 300 {lab=vssa}
 N 440 300 680 300 {lab=vssa}
 N 680 300 820 300 {lab=vssa}
 N 820 300 1020 300 {lab=vssa}
-N 1020 300 1240 300 {lab=vssa}
+N 1020 300 1660 300 {lab=vssa}
 N -620 130 -620 300 {lab=vssa}
 N -400 130 -400 300 {lab=vssa}
-N -280 260 -280 300 {lab=vssa}
 N -160 130 -160 300 {lab=vssa}
 N 40 130 40 300 {lab=vssa}
 N 240 130 240 300 {lab=vssa}
@@ -98,7 +90,6 @@ N 440 130 440 300 {lab=vssa}
 N 680 130 680 300 {lab=vssa}
 N 820 30 820 300 {lab=vssa}
 N 1020 30 1020 300 {lab=vssa}
-N 1240 30 1240 300 {lab=vssa}
 N -160 70 -160 -40 {lab=ib_mix}
 N -160 -40 -80 -40 {lab=ib_mix}
 N 40 70 40 -40 {lab=ib_tia}
@@ -108,11 +99,9 @@ N 240 -40 320 -40 {lab=ib_dac}
 N 440 70 440 -40 {lab=ib_cmp}
 N 440 -40 520 -40 {lab=ib_cmp}
 N 820 -200 1020 -200 {lab=vcm}
-N 1020 -200 1240 -200 {lab=vcm}
-N 1240 -200 1340 -200 {lab=vcm}
+N 1020 -200 1340 -200 {lab=vcm}
 N 820 -200 820 -30 {lab=vcm}
 N 1020 -200 1020 -30 {lab=vcm}
-N 1240 -200 1240 -30 {lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -370 0 1 {name=MPT L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 0 {name=l9 lab=vdda}
 T {wide, about 0.6 kohm
@@ -152,4 +141,3 @@ N 1520 -370 1660 -325 {lab=lsb}
 N 1620 -370 1480 -325 {lab=lsa}
 N 1480 -250 1480 300 {lab=vssa}
 N 1660 -250 1660 300 {lab=vssa}
-N 1240 300 1660 300 {lab=vssa}
