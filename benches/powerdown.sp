@@ -1,5 +1,10 @@
 antsubrx power-down current with the LO and the calibration clock stopped
 .include $ROOT/benches/application.inc
+.include $ROOT/build/xschem/mixer.spice
+.include $ROOT/build/xschem/lo_input.spice
+.include $ROOT/build/xschem/tia.spice
+.include $ROOT/build/xschem/trim_dac.spice
+.include $ROOT/build/xschem/comparator.spice
 .include $ROOT/spice/sar_ctrl.spice
 .include $ROOT/spice/antsubrx_analog.spice
 .include $ROOT/spice/antsubrx.spice
