@@ -228,7 +228,34 @@ def source_name(copy, device):
 SOURCES = ['xmu%d_0' % bit for bit in range(6)] + ['xmh1']
 
 
-def draw_deck(header, netlist, copies, analog, values):
+def dac_sources(netlist_text):
+    """Instance names of the DAC's sources in trim_dac, found by their nets, because an
+    extraction renames the devices and may list a source's terminals in either order."""
+    found = re.search(r'^\.subckt\s+trim_dac\b.*?^\.ends\b', netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError('no subcircuit trim_dac in the netlist')
+    text = re.sub(r'\n\+', ' ', found.group(0))
+    wanted = {'xmu%d_0' % bit: {'src%d' % bit, 'vdda'} for bit in range(6)}
+    names = {}
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if len(fields) < 6 or not fields[0].startswith('x') or fields[5] != 'sky130_fd_pr__pfet_01v8':
+            continue
+        name, drain, gate, source = fields[:4]
+        if gate != 'ib':
+            continue
+        for label, nets in wanted.items():
+            if {drain, source} == nets:
+                names.setdefault(label, []).append(name)
+        if 'srch' in (drain, source) and 'vdda' not in (drain, source):
+            names.setdefault('xmh1', []).append(name)
+    for label in SOURCES:
+        if len(names.get(label, [])) != 1:
+            raise BenchError('trim_dac has %d devices for %s' % (len(names.get(label, [])), label))
+    return {label: names[label][0] for label in SOURCES}
+
+
+def draw_deck(header, netlist, copies, analog, values, devices):
     """Pre-trim offset, DAC source currents, TIA transimpedance and comparator trip of each copy."""
     lines = ['antsubrx mismatch draws, %d channel copies' % copies]
     lines += copies_text(header, netlist, copies, analog)
@@ -256,13 +283,13 @@ def draw_deck(header, netlist, copies, analog, values):
 
     # pre-trim offset and the DAC's source currents at mid-scale
     saved = ['v(bbp%d) v(bbn%d) v(xc%d.xana.xcmp.ya) v(xc%d.xana.xcmp.yb)' % (k, k, k, k) for k in ks]
-    saved += [source_name(k, device) for k in ks for device in SOURCES]
+    saved += [source_name(k, devices[label]) for k in ks for label in SOURCES]
     lines += ['save ' + ' '.join(saved), 'op']
     for k in ks:
         lines += ['let bb0_%d = %s' % (k, diff(k)), 'let y0_%d = %s' % (k, preamp(k)),
                   'let out = bb0_%d * 1e3' % k, 'echo "mid %d = $&out"' % k, 'echo "preamp %d = $&y0_%d"' % (k, k)]
-        for device in SOURCES:
-            lines += ['let out = %s' % source_name(k, device), 'echo "%s %d = $&out"' % (device, k)]
+        for label in SOURCES:
+            lines += ['let out = %s' % source_name(k, devices[label]), 'echo "%s %d = $&out"' % (label, k)]
 
     # a current into one TIA input and out of the other gives the transimpedance that turns
     # each source current into its step, and the preamp's zero
@@ -612,6 +639,8 @@ def main():
     with open(values['SIGNOFF_HEADER']) as handle:
         header_text = handle.read()
     netlist = values['SIGNOFF_NETLIST']
+    with open(netlist) as handle:
+        devices = dac_sources(handle.read())
     plain = plain_init(folder)
 
     def header_for(seed):
@@ -631,7 +660,7 @@ def main():
     # faster than its copy count (one copy about 2 s, four about 19 s at tt)
     parts = []
     for draw in range(DRAWS):
-        text = draw_deck(header_for(DRAW_SEED + draw), netlist, 1, analog, start)
+        text = draw_deck(header_for(DRAW_SEED + draw), netlist, 1, analog, start, devices)
         parts.append(draw_results(run_deck(folder, 'draw_%d' % draw, text), 1))
     results = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
 

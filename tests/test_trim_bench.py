@@ -230,8 +230,14 @@ def test_noise_deck_integrates_the_preamp_output():
     assert 'xbias iref en enb vcm ib_mix ib_tia ib_dac ib_cmp vdda 0 bias' in deck
 
 
+SOURCE_DEVICES = {label: 'x%d' % index for index, label in enumerate(trim_bench.SOURCES)}
+
+
 def test_draw_deck_feeds_every_copy_from_its_own_bias_cell():
-    deck = trim_bench.draw_deck('header.spice', 'cells.spice', 2, '* probe\n', {':bbp': 0.4, 'xana.vcm': 0.4})
+    deck = trim_bench.draw_deck('header.spice', 'cells.spice', 2, '* probe\n', {':bbp': 0.4, 'xana.vcm': 0.4},
+                                SOURCE_DEVICES)
+    assert '@m.xc1.xana.xdac.x6.msky130_fd_pr__pfet_01v8[id]' in deck
+    assert 'echo "xmh1 1 = $&out"' in deck
     assert deck.count('xiref vdda vref_supply iref iref_source') == 1
     assert 'xc1 bbp1 bbn1 ifp1 ifn1' in deck
     assert '.nodeset v(xc1.xana.vcm)=0.4' in deck
@@ -273,3 +279,52 @@ def test_trap_that_does_not_settle_or_short_input_fails():
         trim_bench.settled_output([1.0, 3.0, 2.0], [0.0, 0.1, 0.2])
     with pytest.raises(trim_bench.BenchError):
         trim_bench.settled_output([1.0, 2.0], [0.0, 0.1])
+
+
+SCHEMATIC_DAC = '''.subckt trim_dac t0 t1 t2 t3 t4 t5 half iout_p iout_n ib en enb vdda vssa
+XMref ib ib vdda vdda sky130_fd_pr__pfet_01v8 L=15 W=1 nf=1 mult=300 m=300
+%s
+XMh0 hmid ib vdda vdda sky130_fd_pr__pfet_01v8 L=15 W=1 nf=1
+XMh1 srch ib hmid vdda sky130_fd_pr__pfet_01v8 L=15 W=1 nf=1
++ mult=1 m=1
+XMsp0 src0 t0 iout_p vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.5
+.ends
+''' % '\n'.join('XMu%d_0 src%d ib vdda vdda sky130_fd_pr__pfet_01v8 L=15 W=1 nf=1\n+ mult=%d m=%d'
+                    % (bit, bit, 1 << bit, 1 << bit) for bit in range(6))
+
+# as Magic writes it: devices renumbered, terminals of some sources reversed
+EXTRACTED_DAC = '''.subckt trim_dac t0 t1 t2 t3 t4 t5 half iout_p iout_n ib en enb vdda vssa
+X1 vdda ib ib vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=300 mult=300
+X2 vdda ib src4 vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=16 mult=16
+X4 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=99 mult=99
+X5 src5 ib vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=32 mult=32
+X6 src1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=2 mult=2
+X14 src1 t1 iout_p vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+X15 src3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=8 mult=8
+X20 vdda ib src2 vdda sky130_fd_pr__pfet_01v8 w=1 l=15 M=4 mult=4
+X24 src0 ib vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15
+X25 vdda ib a_3087_13546# vdda sky130_fd_pr__pfet_01v8 w=1 l=15
+X28 a_3087_13546# ib srch vdda sky130_fd_pr__pfet_01v8 w=1 l=15
+C0 src0 vssa 0.1f
+.ends
+'''
+
+
+def test_dac_sources_by_name_in_a_schematic():
+    devices = trim_bench.dac_sources('* cells\n' + SCHEMATIC_DAC)
+    assert devices == {'xmu%d_0' % bit: 'xmu%d_0' % bit for bit in range(6)} | {'xmh1': 'xmh1'}
+
+
+def test_dac_sources_by_nets_in_an_extraction():
+    devices = trim_bench.dac_sources(EXTRACTED_DAC)
+    assert devices == {'xmu0_0': 'x24', 'xmu1_0': 'x6', 'xmu2_0': 'x20', 'xmu3_0': 'x15',
+                       'xmu4_0': 'x2', 'xmu5_0': 'x5', 'xmh1': 'x28'}
+
+
+def test_dac_sources_missing_or_doubled_fail():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.dac_sources(EXTRACTED_DAC.replace('X24 src0 ib vdda', 'X24 src0 ib vssa'))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.dac_sources(EXTRACTED_DAC.replace('C0 src0', 'X30 src0 ib vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15\nC0 src0'))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.dac_sources(EXTRACTED_DAC.replace('trim_dac', 'other_dac'))
