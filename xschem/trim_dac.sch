@@ -41,9 +41,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 60 -320 0 1 {name=Min0 L=0.15 W=0.5 nf=1 mult=1 a
 C {lab_pin.sym} 40 -320 0 0 {name=l7 lab=vssa}
 T {minimum inverter, pfet L=0.35
 because L=0.15 leaks 57 nA at ff_hot} 55 -270 0 0 0.2 0.2 {}
-C {capa.sym} -100 -570 0 0 {name=Cw0 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -100 -540 0 1 {name=l8 lab=vssa}
-T {estimated wire load} -85 -530 0 0 0.2 0.2 {}
 C {lab_pin.sym} -360 -380 0 0 {name=l9 lab=t0}
 C {lab_pin.sym} 140 -380 0 1 {name=l10 lab=t0}
 C {lab_pin.sym} 40 -290 1 0 {name=l11 lab=vssa}
@@ -59,8 +56,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 1 {name=Mip1 L=0.35 W=1 nf=1 mult=1 ad
 C {lab_pin.sym} 680 -440 0 0 {name=l17 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -320 0 1 {name=Min1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -320 0 0 {name=l18 lab=vssa}
-C {capa.sym} 540 -570 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 540 -540 0 1 {name=l19 lab=vssa}
 C {lab_pin.sym} 280 -380 0 0 {name=l20 lab=t1}
 C {lab_pin.sym} 780 -380 0 1 {name=l21 lab=t1}
 C {lab_pin.sym} 680 -290 1 0 {name=l22 lab=vssa}
@@ -76,8 +71,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1340 -440 0 1 {name=Mip2 L=0.35 W=1 nf=1 mult=1 a
 C {lab_pin.sym} 1320 -440 0 0 {name=l28 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -320 0 1 {name=Min2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -320 0 0 {name=l29 lab=vssa}
-C {capa.sym} 1180 -570 0 0 {name=Cw2 m=1 value=6f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1180 -540 0 1 {name=l30 lab=vssa}
 C {lab_pin.sym} 920 -380 0 0 {name=l31 lab=t2}
 C {lab_pin.sym} 1420 -380 0 1 {name=l32 lab=t2}
 C {lab_pin.sym} 1320 -290 1 0 {name=l33 lab=vssa}
@@ -93,8 +86,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1980 -440 0 1 {name=Mip3 L=0.35 W=1 nf=1 mult=1 a
 C {lab_pin.sym} 1960 -440 0 0 {name=l39 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -320 0 1 {name=Min3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 -320 0 0 {name=l40 lab=vssa}
-C {capa.sym} 1820 -570 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1820 -540 0 1 {name=l41 lab=vssa}
 C {lab_pin.sym} 1560 -380 0 0 {name=l42 lab=t3}
 C {lab_pin.sym} 2060 -380 0 1 {name=l43 lab=t3}
 C {lab_pin.sym} 1960 -290 1 0 {name=l44 lab=vssa}
@@ -110,8 +101,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2620 -440 0 1 {name=Mip4 L=0.35 W=1 nf=1 mult=1 a
 C {lab_pin.sym} 2600 -440 0 0 {name=l50 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 -320 0 1 {name=Min4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 -320 0 0 {name=l51 lab=vssa}
-C {capa.sym} 2460 -570 0 0 {name=Cw4 m=1 value=18f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2460 -540 0 1 {name=l52 lab=vssa}
 C {lab_pin.sym} 2200 -380 0 0 {name=l53 lab=t4}
 C {lab_pin.sym} 2700 -380 0 1 {name=l54 lab=t4}
 C {lab_pin.sym} 2600 -290 1 0 {name=l55 lab=vssa}
@@ -127,8 +116,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 3260 -440 0 1 {name=Mip5 L=0.35 W=1 nf=1 mult=1 a
 C {lab_pin.sym} 3240 -440 0 0 {name=l61 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 3260 -320 0 1 {name=Min5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3240 -320 0 0 {name=l62 lab=vssa}
-C {capa.sym} 3100 -570 0 0 {name=Cw5 m=1 value=34f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 3100 -540 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 2840 -380 0 0 {name=l64 lab=t5}
 C {lab_pin.sym} 3340 -380 0 1 {name=l65 lab=t5}
 C {lab_pin.sym} 3240 -290 1 0 {name=l66 lab=vssa}
@@ -170,16 +157,6 @@ C {lab_pin.sym} -1000 -400 0 1 {name=l85 lab=vssa}
 C {lab_pin.sym} -1000 -370 1 0 {name=l86 lab=vssa}
 T {holds the sinks off} -960 -365 0 0 0.2 0.2 {}
 C {lab_wire.sym} -800 -300 0 1 {name=l87 lab=cmg}
-C {capa.sym} -1380 -590 0 0 {name=Cwib m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -1380 -560 0 1 {name=l88 lab=vssa}
-C {capa.sym} 4020 -490 0 0 {name=Cwh m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 4020 -460 0 1 {name=l89 lab=vssa}
-C {capa.sym} -700 -470 0 0 {name=Cwcm m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -700 -440 0 1 {name=l90 lab=vssa}
-C {capa.sym} 4260 -170 0 0 {name=Cwop m=1 value=20f footprint=1206 device="estimated wire load"}
-C {capa.sym} 4060 -130 0 0 {name=Cwon m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 4260 -140 1 0 {name=l91 lab=vssa}
-C {lab_pin.sym} 4060 -100 1 0 {name=l92 lab=vssa}
 N -1800 -800 -1500 -800 {lab=vdda}
 N -1500 -800 -1280 -800 {lab=vdda}
 N -1280 -800 -800 -800 {lab=vdda}
@@ -232,17 +209,14 @@ N 2960 -700 2960 -760 {lab=ib}
 N 3820 -700 3820 -760 {lab=ib}
 N -1800 -700 -1540 -700 {lab=en}
 N -1800 -620 -1500 -620 {lab=ib}
-N -1500 -620 -1380 -620 {lab=ib}
-N -1380 -620 -1280 -620 {lab=ib}
+N -1500 -620 -1280 -620 {lab=ib}
 N -1280 -620 -1220 -620 {lab=ib}
 N -1220 -620 -1220 -700 {lab=ib}
 N -1220 -700 -1220 -760 {lab=ib}
 N -1240 -700 -1220 -700 {lab=ib}
 N -1500 -670 -1500 -620 {lab=ib}
 N -1280 -670 -1280 -620 {lab=ib}
-N -200 -670 -200 -600 {lab=src0}
-N -200 -600 -200 -440 {lab=src0}
-N -200 -600 -100 -600 {lab=src0}
+N -200 -670 -200 -440 {lab=src0}
 N -320 -440 -200 -440 {lab=src0}
 N -200 -440 -80 -440 {lab=src0}
 N -320 -440 -320 -410 {lab=src0}
@@ -257,9 +231,7 @@ N 100 -440 100 -380 {lab=t0}
 N 100 -380 100 -320 {lab=t0}
 N 100 -320 80 -320 {lab=t0}
 N 100 -380 140 -380 {lab=t0}
-N 440 -670 440 -600 {lab=src1}
-N 440 -600 440 -440 {lab=src1}
-N 440 -600 540 -600 {lab=src1}
+N 440 -670 440 -440 {lab=src1}
 N 320 -440 440 -440 {lab=src1}
 N 440 -440 560 -440 {lab=src1}
 N 320 -440 320 -410 {lab=src1}
@@ -274,9 +246,7 @@ N 740 -440 740 -380 {lab=t1}
 N 740 -380 740 -320 {lab=t1}
 N 740 -320 720 -320 {lab=t1}
 N 740 -380 780 -380 {lab=t1}
-N 1080 -670 1080 -600 {lab=src2}
-N 1080 -600 1080 -440 {lab=src2}
-N 1080 -600 1180 -600 {lab=src2}
+N 1080 -670 1080 -440 {lab=src2}
 N 960 -440 1080 -440 {lab=src2}
 N 1080 -440 1200 -440 {lab=src2}
 N 960 -440 960 -410 {lab=src2}
@@ -291,9 +261,7 @@ N 1380 -440 1380 -380 {lab=t2}
 N 1380 -380 1380 -320 {lab=t2}
 N 1380 -320 1360 -320 {lab=t2}
 N 1380 -380 1420 -380 {lab=t2}
-N 1720 -670 1720 -600 {lab=src3}
-N 1720 -600 1720 -440 {lab=src3}
-N 1720 -600 1820 -600 {lab=src3}
+N 1720 -670 1720 -440 {lab=src3}
 N 1600 -440 1720 -440 {lab=src3}
 N 1720 -440 1840 -440 {lab=src3}
 N 1600 -440 1600 -410 {lab=src3}
@@ -308,9 +276,7 @@ N 2020 -440 2020 -380 {lab=t3}
 N 2020 -380 2020 -320 {lab=t3}
 N 2020 -320 2000 -320 {lab=t3}
 N 2020 -380 2060 -380 {lab=t3}
-N 2360 -670 2360 -600 {lab=src4}
-N 2360 -600 2360 -440 {lab=src4}
-N 2360 -600 2460 -600 {lab=src4}
+N 2360 -670 2360 -440 {lab=src4}
 N 2240 -440 2360 -440 {lab=src4}
 N 2360 -440 2480 -440 {lab=src4}
 N 2240 -440 2240 -410 {lab=src4}
@@ -325,9 +291,7 @@ N 2660 -440 2660 -380 {lab=t4}
 N 2660 -380 2660 -320 {lab=t4}
 N 2660 -320 2640 -320 {lab=t4}
 N 2660 -380 2700 -380 {lab=t4}
-N 3000 -670 3000 -600 {lab=src5}
-N 3000 -600 3000 -440 {lab=src5}
-N 3000 -600 3100 -600 {lab=src5}
+N 3000 -670 3000 -440 {lab=src5}
 N 2880 -440 3000 -440 {lab=src5}
 N 3000 -440 3120 -440 {lab=src5}
 N 2880 -440 2880 -410 {lab=src5}
@@ -344,9 +308,7 @@ N 3300 -320 3280 -320 {lab=t5}
 N 3300 -380 3340 -380 {lab=t5}
 N 3860 -670 3860 -630 {lab=hmid}
 N 3820 -600 3820 -700 {lab=ib}
-N 3860 -570 3860 -520 {lab=srch}
-N 3860 -520 3860 -440 {lab=srch}
-N 3860 -520 4020 -520 {lab=srch}
+N 3860 -570 3860 -440 {lab=srch}
 N 3740 -440 3860 -440 {lab=srch}
 N 3860 -440 3980 -440 {lab=srch}
 N 3740 -440 3740 -410 {lab=srch}
@@ -368,8 +330,7 @@ N 960 -200 1600 -200 {lab=iout_p}
 N 1600 -200 2240 -200 {lab=iout_p}
 N 2240 -200 2880 -200 {lab=iout_p}
 N 2880 -200 3740 -200 {lab=iout_p}
-N 3740 -200 4260 -200 {lab=iout_p}
-N 4260 -200 4360 -200 {lab=iout_p}
+N 3740 -200 4360 -200 {lab=iout_p}
 N -600 -160 -80 -160 {lab=iout_n}
 N -80 -160 560 -160 {lab=iout_n}
 N 560 -160 1200 -160 {lab=iout_n}
@@ -377,14 +338,11 @@ N 1200 -160 1840 -160 {lab=iout_n}
 N 1840 -160 2480 -160 {lab=iout_n}
 N 2480 -160 3120 -160 {lab=iout_n}
 N 3120 -160 3980 -160 {lab=iout_n}
-N 3980 -160 4060 -160 {lab=iout_n}
-N 4060 -160 4160 -160 {lab=iout_n}
-N -800 -670 -800 -500 {lab=cmg}
-N -800 -500 -800 -460 {lab=cmg}
+N 3980 -160 4160 -160 {lab=iout_n}
+N -800 -670 -800 -460 {lab=cmg}
 N -800 -460 -800 -120 {lab=cmg}
 N -800 -120 -800 -100 {lab=cmg}
 N -800 -100 -800 -70 {lab=cmg}
-N -800 -500 -700 -500 {lab=cmg}
 N -1000 -430 -1000 -460 {lab=cmg}
 N -1000 -460 -800 -460 {lab=cmg}
 N -1800 -400 -1040 -400 {lab=enb}
