@@ -1,5 +1,8 @@
 trim DAC output-referred step, half step and range through the TIA
 .include $ROOT/benches/application.inc
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/mixer.spice
+.include $ROOT/build/xschem/tia.spice
 
 vdda vdda 0 {vdd}
 vref vref_supply 0 {vdd}
