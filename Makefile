@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # drawn cells, each written by its Magic script as CELL.gds in build/layout
-DRAWN := mixer tia lo_input bias
+DRAWN := mixer tia lo_input bias trim_dac
 layouts: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/pex/%.spice)
 
 # schematic copies of the cells under their own names, for benches that read device operating points
