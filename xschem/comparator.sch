@@ -50,7 +50,7 @@ N -1300 -700 -1060 -700 {lab=pre_en}
 N -1000 -750 -1000 -700 {lab=pre_enb}
 N -1000 -700 -1000 -670 {lab=pre_enb}
 N -1000 -700 -740 -700 {lab=pre_enb}
-C {sky130_fd_pr/res_high_po.sym} -200 -850 0 0 {name=Rt1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -200 -850 0 0 {name=Rt1 W=1.41 L=6.09 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -220 -850 0 0 {name=l8 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -760 0 0 {name=Mt1 L=1 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -200 -760 0 1 {name=l9 lab=vdda}
@@ -61,9 +61,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -470 0 0 {name=M1a L=3 W=100 nf=10 mult=
 C {lab_pin.sym} -320 -470 0 1 {name=l12 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -470 0 1 {name=M1b L=3 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -470 0 0 {name=l13 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} -320 -300 0 0 {name=Rl1a W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -320 -300 0 0 {name=Rl1a W=1.41 L=169.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -340 -300 0 0 {name=l14 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} -80 -300 0 1 {name=Rl1b W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -80 -300 0 1 {name=Rl1b W=1.41 L=169.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -60 -300 0 1 {name=l15 lab=vssa}
 N -200 -880 -200 -900 {lab=vdda}
 N -200 -820 -200 -790 {lab=st1}
@@ -95,7 +95,7 @@ N -320 -440 -320 -420 {lab=xa}
 N -320 -420 -320 -330 {lab=xa}
 N -80 -440 -80 -360 {lab=xb}
 N -80 -360 -80 -330 {lab=xb}
-C {sky130_fd_pr/res_high_po.sym} 440 -850 0 0 {name=Rt2 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -850 0 0 {name=Rt2 W=1.41 L=24.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -850 0 0 {name=l20 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -760 0 0 {name=Mt2 L=1 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 -760 0 1 {name=l21 lab=vdda}
@@ -106,9 +106,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -470 0 0 {name=M2a L=2 W=60 nf=6 mult=1 a
 C {lab_pin.sym} 320 -470 0 1 {name=l24 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -470 0 1 {name=M2b L=2 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 -470 0 0 {name=l25 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 320 -300 0 0 {name=Rl2a W=1 L=240 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -300 0 0 {name=Rl2a W=1.41 L=338.96 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -300 0 0 {name=l26 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 560 -300 0 1 {name=Rl2b W=1 L=240 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -300 0 1 {name=Rl2b W=1.41 L=338.96 model=res_high_po spiceprefix=X mult=1}
+T {every resistor W=1.41, a width
+the kit draws, L for the same value} 340 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -300 0 1 {name=l27 lab=vssa}
 N 440 -880 440 -900 {lab=vdda}
 N 440 -820 440 -790 {lab=st2}
@@ -300,72 +302,6 @@ N 2760 -580 2780 -580 {lab=qb}
 N 2820 -670 2820 -640 {lab=out}
 N 2820 -640 2820 -610 {lab=out}
 N 2820 -640 2960 -640 {lab=out}
-C {capa.sym} 900 -80 0 0 {name=Cw0 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 900 -110 0 0 {name=l74 lab=pg}
-N 900 -50 900 -20 {lab=vssa}
-C {capa.sym} 1020 -80 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1020 -110 0 0 {name=l75 lab=tail1}
-N 1020 -50 1020 -20 {lab=vssa}
-C {capa.sym} 1140 -80 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1140 -110 0 0 {name=l76 lab=tail2}
-N 1140 -50 1140 -20 {lab=vssa}
-C {capa.sym} 1260 -80 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1260 -110 0 0 {name=l77 lab=xa}
-N 1260 -50 1260 -20 {lab=vssa}
-C {capa.sym} 1380 -80 0 0 {name=Cw4 m=1 value=15f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1380 -110 0 0 {name=l78 lab=xb}
-N 1380 -50 1380 -20 {lab=vssa}
-C {capa.sym} 1500 -80 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1500 -110 0 0 {name=l79 lab=ya}
-N 1500 -50 1500 -20 {lab=vssa}
-C {capa.sym} 1620 -80 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1620 -110 0 0 {name=l80 lab=yb}
-N 1620 -50 1620 -20 {lab=vssa}
-C {capa.sym} 1740 -80 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1740 -110 0 0 {name=l81 lab=sat}
-N 1740 -50 1740 -20 {lab=vssa}
-C {capa.sym} 1860 -80 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1860 -110 0 0 {name=l82 lab=pa}
-N 1860 -50 1860 -20 {lab=vssa}
-C {capa.sym} 1980 -80 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1980 -110 0 0 {name=l83 lab=pb}
-N 1980 -50 1980 -20 {lab=vssa}
-C {capa.sym} 2100 -80 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2100 -110 0 0 {name=l84 lab=ln}
-N 2100 -50 2100 -20 {lab=vssa}
-C {capa.sym} 2220 -80 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2220 -110 0 0 {name=l85 lab=lp}
-N 2220 -50 2220 -20 {lab=vssa}
-C {capa.sym} 2340 -80 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2340 -110 0 0 {name=l86 lab=q}
-N 2340 -50 2340 -20 {lab=vssa}
-C {capa.sym} 2460 -80 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2460 -110 0 0 {name=l87 lab=qb}
-N 2460 -50 2460 -20 {lab=vssa}
-C {capa.sym} 2580 -80 0 0 {name=Cw14 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2580 -110 0 0 {name=l88 lab=clkb}
-N 2580 -50 2580 -20 {lab=vssa}
-C {capa.sym} 2700 -80 0 0 {name=Cw15 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2700 -110 0 0 {name=l89 lab=out}
-N 2700 -50 2700 -20 {lab=vssa}
-N 840 -20 900 -20 {lab=vssa}
-N 900 -20 1020 -20 {lab=vssa}
-N 1020 -20 1140 -20 {lab=vssa}
-N 1140 -20 1260 -20 {lab=vssa}
-N 1260 -20 1380 -20 {lab=vssa}
-N 1380 -20 1500 -20 {lab=vssa}
-N 1500 -20 1620 -20 {lab=vssa}
-N 1620 -20 1740 -20 {lab=vssa}
-N 1740 -20 1860 -20 {lab=vssa}
-N 1860 -20 1980 -20 {lab=vssa}
-N 1980 -20 2100 -20 {lab=vssa}
-N 2100 -20 2220 -20 {lab=vssa}
-N 2220 -20 2340 -20 {lab=vssa}
-N 2340 -20 2460 -20 {lab=vssa}
-N 2460 -20 2580 -20 {lab=vssa}
-N 2580 -20 2700 -20 {lab=vssa}
-N 840 -20 840 -200 {lab=vssa}
-T {estimated wire loads} 860 -180 0 0 0.2 0.2 {}
 C {lab_wire.sym} -580 -760 0 0 {name=l90 lab=pg}
 C {lab_wire.sym} -880 -700 0 0 {name=l91 lab=pre_enb}
 C {lab_wire.sym} -100 -420 0 0 {name=l92 lab=xa}
@@ -393,8 +329,7 @@ N -1300 -200 -320 -200 {lab=vssa}
 N -320 -200 -80 -200 {lab=vssa}
 N -80 -200 320 -200 {lab=vssa}
 N 320 -200 560 -200 {lab=vssa}
-N 560 -200 840 -200 {lab=vssa}
-N 840 -200 1100 -200 {lab=vssa}
+N 560 -200 1100 -200 {lab=vssa}
 N 1100 -200 1420 -200 {lab=vssa}
 N 1420 -200 2000 -200 {lab=vssa}
 N 2000 -200 2220 -200 {lab=vssa}
