@@ -1,5 +1,9 @@
 comparator input-referred offset, preamp gain and decision time, driven through the TIA
 .include $ROOT/benches/application.inc
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/mixer.spice
+.include $ROOT/build/xschem/tia.spice
+.include $ROOT/build/xschem/trim_dac.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -61,8 +65,10 @@ if gain lt 1k
   quit 1
 end
 
-* bisection on the output at the end of the first decision, 3 mV each side of the centre;
-* each bound is the differential input the TIA gave
+* bisection on the output 25 ns after the first clock edge, 3 mV each side of the centre;
+* each bound is the differential input the TIA gave. The drawn latch needs up to 20 ns near its
+* trip point at ss_cold (the SAR allows 225 ns), and an earlier read takes slow decisions for
+* the other one.
 let lo = centre - 3e-3
 let hi = centre + 3e-3
 set lo = "$&lo"
@@ -75,7 +81,7 @@ while width gt 0.05e-3
   let current = (mid - $bb0_v) / $gain_v
   alter iinp dc = $&current
   alter iinn dc = $&current
-  tran 0.05n 10n
+  tran 0.05n 30n 0 0.2n
   let input = v(bb_p)[0] - v(bb_n)[0]
   let out_sampled = v(out)[length(v(out)) - 1]
   let level = v(vddd)[0] / 2
