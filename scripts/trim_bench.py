@@ -16,14 +16,25 @@ CHANNELS = 10000
 CHANNEL_SEED = 20261219
 DRAW_SEED = 101
 
-# the comparator's trip point: two operating points give the preamp's zero, then three
-# decisions read the latch's early imbalance, which is linear in the input near the trip
+# the comparator's trip point: two operating points give the preamp's zero, two decisions
+# either side of it read the latch's early imbalance, which is linear in the input over some
+# mV, and two more either side of that estimate are read once the latch has regenerated
 SEARCH_MV = 6.0
 PROBE_STEP_MV = 0.5
+LATE_STEP_MV = 0.75
 SHIFT_NA = 20.0
 CLOCK_EDGE_NS = 0.2
-READ_NS = 1.2
 LEAST_SLOPE = 5.0
+
+# An early decision is read where the latch's common mode first rises through READ_CM_V, so
+# that a slow latch is read at the same stage as a fast one. The early imbalance leaves out
+# the mismatch that acts only during regeneration, up to 0.3 mV on the drawn latch, so the late
+# pair is read where the larger of its two imbalances first reaches LATE_LEVEL_V.
+READ_CM_V = 0.25
+READ_END_NS = 4.2
+LATE_LEVEL_V = 0.5
+LATE_END_NS = 10.0
+LATE_MOVES = 3
 
 # the LO's systematic part: three equal windows of whole LO periods after its start-up,
 # moved to where the trap capacitor has settled
@@ -228,8 +239,97 @@ def source_name(copy, device):
 SOURCES = ['xmu%d_0' % bit for bit in range(6)] + ['xmh1']
 
 
-def draw_deck(header, netlist, copies, analog, values):
-    """Pre-trim offset, DAC source currents, TIA transimpedance and comparator trip of each copy."""
+def latch_read(label, copy, ln, lp):
+    """Lines that print LABEL_latch COPY, the imbalance v(ln) - v(lp) in mV where the common mode
+    of the two first rises through READ_CM_V, and keep it in volts as LABEL_latch_COPY. A latch
+    that never gets there prints no number, because every name is new to the deck."""
+    name = '%s_latch_%d' % (label, copy)
+    return ['let %s_cm = (v(%s) + v(%s)) / 2' % (name, ln, lp),
+            'meas tran %s_at when %s_cm=%g rise=1' % (name, name, READ_CM_V),
+            'meas tran %s_ln find v(%s) at=$&%s_at' % (name, ln, name),
+            'meas tran %s_lp find v(%s) at=$&%s_at' % (name, lp, name),
+            'let %s = %s_ln - %s_lp' % (name, name, name),
+            'let %s_mv = %s * 1e3' % (name, name),
+            'echo "%s_latch %d = $&%s_mv"' % (label, copy, name)]
+
+
+def late_file(name, label, copy):
+    return '%s_late_%s_%d.txt' % (name, label, copy)
+
+
+def input_of(k):
+    return '(v(bbp%d) - v(bbn%d))' % (k, k)
+
+
+def current_lines(k, expression):
+    return ['let current_%d = %s' % (k, expression),
+            'alter iinp%d dc = $&current_%d' % (k, k), 'alter iinn%d dc = $&current_%d' % (k, k)]
+
+
+def trip_lines(ks, name):
+    """Control lines of the comparator decisions of each copy k, from its transimpedance (gain_k),
+    its offset (bb0_k) and the first early input (xa_k), all in the constant plot."""
+    lines = []
+
+    # early decisions, each read at the same stage of the latch
+    probes = ' '.join('v(bbp%d) v(bbn%d) v(xc%d.xana.xcmp.ln) v(xc%d.xana.xcmp.lp)' % (k, k, k, k) for k in ks)
+
+    def decision(label, targets):
+        out = []
+        for k in ks:
+            out += current_lines(k, '(%s - bb0_%d) / gain_%d' % (targets(k), k, k))
+        out += ['save ' + probes, 'tran 0.02n %gn 0 0.05n' % READ_END_NS]
+        for k in ks:
+            out += ['let out = %s[0] * 1e3' % input_of(k), 'echo "%s_input %d = $&out"' % (label, k)]
+            out += latch_read(label, k, 'xc%d.xana.xcmp.ln' % k, 'xc%d.xana.xcmp.lp' % k)
+        return out
+
+    lines += decision('a', lambda k: 'xa_%d' % k)
+    lines += ['let xa_%d = %s[0]' % (k, input_of(k)) for k in ks] + ['let da_%d = a_latch_%d' % (k, k) for k in ks]
+    lines += ['destroy all']
+    lines += decision('b', lambda k: 'xa_%d + %g' % (k, 2 * PROBE_STEP_MV * 1e-3))
+    lines += ['let xb_%d = %s[0]' % (k, input_of(k)) for k in ks] + ['let db_%d = b_latch_%d' % (k, k) for k in ks]
+    lines += ['destroy all']
+
+    # late pair about the early zero, with the latch nodes kept; a pair whose final decisions
+    # agree moves its own width towards the trip point, a few times at most
+    step = LATE_STEP_MV * 1e-3
+    for k in ks:
+        lines += ['let low_%d = xa_%d - da_%d * (xb_%d - xa_%d) / (db_%d - da_%d) - %g' % ((k,) * 7 + (step,)),
+                  'let below_%d = (db_%d - da_%d) * (xb_%d - xa_%d) lt 0' % ((k,) * 5),
+                  'let below_%d = 2 * below_%d - 1' % (k, k)]
+    lines.append('while apart lt 1')
+    for label, offset in (('c', 0.0), ('d', 2 * step)):
+        for k in ks:
+            lines += current_lines(k, '(low_%d + %g - bb0_%d) / gain_%d' % (k, offset, k, k))
+        lines += ['save ' + probes, 'tran 0.02n %gn 0 0.05n' % LATE_END_NS]
+        for k in ks:
+            ln, lp = 'v(xc%d.xana.xcmp.ln)' % k, 'v(xc%d.xana.xcmp.lp)' % k
+            lines += ['let out = %s[0] * 1e3' % input_of(k), 'echo "%s_input %d = $&out"' % (label, k),
+                      'wrdata %s %s %s' % (late_file(name, label, k), ln, lp),
+                      'let s%s_%d = %s[length(%s) - 1] - %s[length(%s) - 1]' % (label, k, ln, ln, lp, lp),
+                      'let s%s_%d = (s%s_%d gt 0) - (s%s_%d lt 0)' % ((label, k) * 3)]
+        lines.append('destroy all')
+    lines.append('let apart = 1')
+    for k in ks:
+        lines += ['let apart = apart * (sc_%d * sd_%d lt 0)' % (k, k),
+                  'let low_%d = low_%d + %g * sc_%d * below_%d * (sc_%d * sd_%d gt 0)' % (k, k, 2 * step, k, k, k, k)]
+    lines += ['let moves = moves + 1', 'if moves gt %d' % LATE_MOVES, 'break', 'end', 'end']
+    return lines
+
+
+def working_lines(ks):
+    """Working values, which live in the constant plot that outlasts every analysis."""
+    lines = []
+    for k in ks:
+        lines += ['let %s_%d = 0' % (name, k) for name in ('bb0', 'y0', 'gain', 'current', 'xa', 'xb', 'da', 'db',
+                                                           'low', 'below', 'sc', 'sd')]
+    return lines + ['let moves = 0', 'let apart = 0']
+
+
+def draw_deck(header, netlist, copies, analog, values, name='draw'):
+    """Pre-trim offset, DAC source currents, TIA transimpedance and comparator trip of each copy.
+    The late decisions' latch nodes go to files named by late_file."""
     lines = ['antsubrx mismatch draws, %d channel copies' % copies]
     lines += copies_text(header, netlist, copies, analog)
     lines += nodeset_lines(values, copies)
@@ -237,29 +337,17 @@ def draw_deck(header, netlist, copies, analog, values):
     ks = range(copies)
     lines.append('.control')
 
-    # working values live in the constant plot, which outlasts every analysis
-    for k in ks:
-        lines += ['let %s_%d = 0' % (name, k) for name in ('bb0', 'y0', 'gain', 'current', 'xa', 'xb', 'da', 'db')]
-
-    def diff(k):
-        return '(v(bbp%d) - v(bbn%d))' % (k, k)
+    lines += working_lines(ks)
 
     def preamp(k):
         return '(v(xc%d.xana.xcmp.ya) - v(xc%d.xana.xcmp.yb))' % (k, k)
-
-    def latch(k):
-        return '(v(xc%d.xana.xcmp.ln)[length(time) - 1] - v(xc%d.xana.xcmp.lp)[length(time) - 1])' % (k, k)
-
-    def set_current(k, expression):
-        return ['let current_%d = %s' % (k, expression),
-                'alter iinp%d dc = $&current_%d' % (k, k), 'alter iinn%d dc = $&current_%d' % (k, k)]
 
     # pre-trim offset and the DAC's source currents at mid-scale
     saved = ['v(bbp%d) v(bbn%d) v(xc%d.xana.xcmp.ya) v(xc%d.xana.xcmp.yb)' % (k, k, k, k) for k in ks]
     saved += [source_name(k, device) for k in ks for device in SOURCES]
     lines += ['save ' + ' '.join(saved), 'op']
     for k in ks:
-        lines += ['let bb0_%d = %s' % (k, diff(k)), 'let y0_%d = %s' % (k, preamp(k)),
+        lines += ['let bb0_%d = %s' % (k, input_of(k)), 'let y0_%d = %s' % (k, preamp(k)),
                   'let out = bb0_%d * 1e3' % k, 'echo "mid %d = $&out"' % k, 'echo "preamp %d = $&y0_%d"' % (k, k)]
         for device in SOURCES:
             lines += ['let out = %s' % source_name(k, device), 'echo "%s %d = $&out"' % (device, k)]
@@ -267,42 +355,23 @@ def draw_deck(header, netlist, copies, analog, values):
     # a current into one TIA input and out of the other gives the transimpedance that turns
     # each source current into its step, and the preamp's zero
     for k in ks:
-        lines += set_current(k, '%g' % shift)
+        lines += current_lines(k, '%g' % shift)
     lines.append('op')
     for k in ks:
-        lines += ['let gain_%d = (%s - bb0_%d) / %g' % (k, diff(k), k, shift),
+        lines += ['let gain_%d = (%s - bb0_%d) / %g' % (k, input_of(k), k, shift),
                   'let out = %s' % preamp(k), 'echo "shifted %d = $&out"' % k,
-                  'let out = %s' % diff(k), 'echo "shifted_bb %d = $&out"' % k,
+                  'let out = %s' % input_of(k), 'echo "shifted_bb %d = $&out"' % k,
                   'let xa_%d = bb0_%d - y0_%d * (%s - bb0_%d) / (%s - y0_%d) - %g'
-                  % (k, k, k, diff(k), k, preamp(k), k, PROBE_STEP_MV * 1e-3)]
+                  % (k, k, k, input_of(k), k, preamp(k), k, PROBE_STEP_MV * 1e-3)]
 
-    # three decisions, each read at the same time after its clock edge
-    probes = ' '.join('v(bbp%d) v(bbn%d) v(xc%d.xana.xcmp.ln) v(xc%d.xana.xcmp.lp)' % (k, k, k, k) for k in ks)
-
-    def decision(label, targets):
-        out = []
-        for k in ks:
-            out += set_current(k, '(%s - bb0_%d) / gain_%d' % (targets(k), k, k))
-        out += ['save ' + probes, 'tran 0.02n %gn 0 0.05n' % READ_NS]
-        for k in ks:
-            out += ['let out = %s[0] * 1e3' % diff(k), 'echo "%s_input %d = $&out"' % (label, k),
-                    'let out = %s * 1e3' % latch(k), 'echo "%s_latch %d = $&out"' % (label, k)]
-        return out
-
-    lines += decision('a', lambda k: 'xa_%d' % k)
-    lines += ['let xa_%d = %s[0]' % (k, diff(k)) for k in ks] + ['let da_%d = %s' % (k, latch(k)) for k in ks]
-    lines += ['destroy all']
-    lines += decision('b', lambda k: 'xa_%d + %g' % (k, 2 * PROBE_STEP_MV * 1e-3))
-    lines += ['let xb_%d = %s[0]' % (k, diff(k)) for k in ks] + ['let db_%d = %s' % (k, latch(k)) for k in ks]
-    lines += ['destroy all']
-    lines += decision('c', lambda k: '(xa_%d - da_%d * (xb_%d - xa_%d) / (db_%d - da_%d))' % (k, k, k, k, k, k))
+    lines += trip_lines(ks, name)
     lines += ['.endc', '.end', '']
     return '\n'.join(lines)
 
 
 def draw_results(output, copies):
     names = ['mid', 'preamp', 'shifted', 'shifted_bb'] + SOURCES + \
-        ['%s_%s' % (label, kind) for label in 'abc' for kind in ('input', 'latch')]
+        ['%s_%s' % (label, kind) for label in 'ab' for kind in ('input', 'latch')] + ['c_input', 'd_input']
     results = {}
     for name in names:
         results[name] = figures(output, name)
@@ -324,26 +393,55 @@ def dac_steps(results):
     return weights, half, weights[:, :5].sum(axis=1) + half, weights[:, 5] - half
 
 
+def latch_wave(path):
+    """Time and the imbalance ln - lp of a late decision, from its wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError('latch nodes of %s: %s' % (os.path.basename(path), error))
+    if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError('%s is not two node waveforms' % os.path.basename(path))
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0) or np.any(data[:, 2] != time):
+        raise BenchError('%s has no common rising time' % os.path.basename(path))
+    return time, data[:, 1] - data[:, 3]
+
+
+def late_readings(waves):
+    """Both imbalances, in mV, where the larger first reaches LATE_LEVEL_V."""
+    crossings = []
+    for time, imbalance in waves:
+        size = np.abs(imbalance)
+        above = np.nonzero(size >= LATE_LEVEL_V)[0]
+        if len(above) == 0:
+            continue
+        j = above[0]
+        if j == 0:
+            raise BenchError('a late decision starts beyond the read level')
+        crossings.append(np.interp(LATE_LEVEL_V, size[j - 1:j + 1], time[j - 1:j + 1]))
+    if not crossings:
+        raise BenchError('no late decision reaches %g V' % LATE_LEVEL_V)
+    when = min(crossings)
+    return [float(np.interp(when, time, imbalance)) * 1e3 for time, imbalance in waves]
+
+
 def comparator_trips(results):
-    '''The input at which the latch's imbalance is zero, from the decision nearest to it
-    and the one of the first two on the other side.'''
-    inputs = np.column_stack([results['%s_input' % label] for label in 'abc'])
-    latch = np.column_stack([results['%s_latch' % label] for label in 'abc'])
+    """The input at which the latch's late imbalance is zero, between the two late decisions,
+    whose inputs straddle the trip found from the two early ones."""
+    early = np.column_stack([results['%s_latch' % label] for label in 'ab'])
+    early_in = np.column_stack([results['%s_input' % label] for label in 'ab'])
+    late = np.column_stack([results['%s_latch' % label] for label in 'cd'])
+    late_in = np.column_stack([results['%s_input' % label] for label in 'cd'])
     trips = []
-    for x, d in zip(inputs, latch):
+    for x, d, xl, dl in zip(early_in, early, late_in, late):
         slope = (d[1] - d[0]) / (x[1] - x[0])
         if not (np.isfinite(slope) and abs(slope) > LEAST_SLOPE):
             raise BenchError('the latch does not follow its input (%.3g mV per mV)' % slope)
-        other = 0 if np.sign(d[0]) != np.sign(d[2]) else 1
-        if np.sign(d[other]) == np.sign(d[2]) and d[2] != 0:
-            other = int(np.argmin(np.abs(d[:2])))
-        if x[other] == x[2]:
-            trips.append(x[2])
-            continue
-        local = (d[2] - d[other]) / (x[2] - x[other])
-        if np.sign(local) != np.sign(slope):
+        if not np.sign(dl[0]) * np.sign(dl[1]) < 0:
+            raise BenchError('the late decisions do not straddle the trip point')
+        if np.sign(dl[1] - dl[0]) != np.sign(slope) * np.sign(xl[1] - xl[0]):
             raise BenchError('the latch imbalance is not monotonic near the trip point')
-        trips.append(x[2] - d[2] / local)
+        trips.append(xl[0] - dl[0] * (xl[1] - xl[0]) / (dl[1] - dl[0]))
     trips = np.array(trips)
     if np.any(np.abs(trips) > SEARCH_MV):
         raise BenchError('a comparator trip point is beyond %g mV' % SEARCH_MV)
@@ -631,8 +729,12 @@ def main():
     # faster than its copy count (one copy about 2 s, four about 19 s at tt)
     parts = []
     for draw in range(DRAWS):
-        text = draw_deck(header_for(DRAW_SEED + draw), netlist, 1, analog, start)
-        parts.append(draw_results(run_deck(folder, 'draw_%d' % draw, text), 1))
+        name = 'draw_%d' % draw
+        text = draw_deck(header_for(DRAW_SEED + draw), netlist, 1, analog, start, name)
+        part = draw_results(run_deck(folder, name, text), 1)
+        waves = [latch_wave(os.path.join(folder, late_file(name, label, 0))) for label in 'cd']
+        part['c_latch'], part['d_latch'] = (np.array([value]) for value in late_readings(waves))
+        parts.append(part)
     results = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
 
     offsets = results['mid']

@@ -1,5 +1,7 @@
 import os
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -26,23 +28,28 @@ def test_mismatch_header_without_switch_fails():
 
 def draw_output(mid_mv=-0.3, transimpedance=34000.0, currents=None, half_current=16.7e-9,
                 trip_mv=0.4, slope=-60.0, step_mv=0.5, copy=0):
-    """What a draw deck prints for one copy whose latch imbalance is linear in its input."""
+    """What a draw deck prints for one copy whose early latch imbalance is linear in its input
+    with a zero 0.1 mV short of the trip point."""
     currents = currents if currents is not None else [33.3e-9 * (1 << bit) for bit in range(6)]
     shift = trim_bench.SHIFT_NA * 1e-9
     lines = ['mid %d = %.9g' % (copy, mid_mv), 'preamp %d = 0.01' % copy, 'shifted %d = 0.03' % copy,
              'shifted_bb %d = %.12g' % (copy, mid_mv * 1e-3 + transimpedance * shift)]
     for name, value in zip(trim_bench.SOURCES, list(currents) + [half_current]):
         lines.append('%s %d = %.9g' % (name, copy, value))
+    early = trip_mv - 0.1
     inputs = [trip_mv - 1.3 * step_mv, trip_mv + 0.7 * step_mv]
-    latch = [slope * (x - trip_mv) for x in inputs]
-    if slope:
-        inputs.append(inputs[0] - latch[0] * (inputs[1] - inputs[0]) / (latch[1] - latch[0]) + 0.004)
-    else:
-        inputs.append(trip_mv)
-    latch.append(slope * (inputs[2] - trip_mv))
-    for label, x, d in zip('abc', inputs, latch):
-        lines += ['%s_input %d = %.9g' % (label, copy, x), '%s_latch %d = %.9g' % (label, copy, d)]
+    for label, x in zip('ab', inputs):
+        lines += ['%s_input %d = %.9g' % (label, copy, x), '%s_latch %d = %.9g' % (label, copy, slope * (x - early))]
+    for label, sign in zip('cd', (-1, 1)):
+        lines.append('%s_input %d = %.9g' % (label, copy, early + sign * trim_bench.LATE_STEP_MV))
     return '\n'.join(lines) + '\n'
+
+
+def with_late(results, trip_mv=0.4, slope=-900.0):
+    """Late readings linear in the input about the trip point."""
+    results['c_latch'] = slope * (results['c_input'] - trip_mv)
+    results['d_latch'] = slope * (results['d_input'] - trip_mv)
+    return results
 
 
 def test_dac_steps_known_answer():
@@ -74,28 +81,68 @@ def test_dac_steps_with_a_reversed_tia_fail():
 def test_comparator_trip_known_answer_both_signs():
     for trip in (0.4, -1.7):
         for slope in (-60.0, 45.0):
-            results = trim_bench.draw_results(draw_output(trip_mv=trip, slope=slope), 1)
-            assert trim_bench.comparator_trips(results)[0] == pytest.approx(trip, abs=1e-6)
+            results = with_late(trim_bench.draw_results(draw_output(trip_mv=trip, slope=slope), 1), trip, slope * 15)
+            assert trim_bench.comparator_trips(results)[0] == pytest.approx(trip, abs=1e-9)
 
 
-def test_comparator_trip_from_either_side_of_the_third_decision():
-    for offset in (0.01, -0.01):
-        lines = []
-        for line in draw_output(trip_mv=0.4, slope=-60.0).splitlines():
-            if line.startswith('c_input'):
-                line = 'c_input 0 = %.9g' % (0.4 + offset)
-            if line.startswith('c_latch'):
-                line = 'c_latch 0 = %.9g' % (-60.0 * offset)
-            lines.append(line)
-        results = trim_bench.draw_results('\n'.join(lines) + '\n', 1)
-        assert trim_bench.comparator_trips(results)[0] == pytest.approx(0.4, abs=1e-9)
+def test_comparator_trip_takes_the_late_zero_not_the_early_one():
+    results = with_late(trim_bench.draw_results(draw_output(trip_mv=0.4), 1), 0.65)
+    assert trim_bench.comparator_trips(results)[0] == pytest.approx(0.65, abs=1e-9)
+
+
+def test_comparator_trip_outside_the_late_pair_fails():
+    results = with_late(trim_bench.draw_results(draw_output(trip_mv=0.4), 1), 0.4 + 2 * trim_bench.LATE_STEP_MV)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.comparator_trips(results)
+
+
+def test_comparator_trip_with_late_readings_against_the_early_slope_fails():
+    results = with_late(trim_bench.draw_results(draw_output(trip_mv=0.4, slope=-60.0), 1), 0.4, 900.0)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.comparator_trips(results)
 
 
 def test_comparator_trip_without_a_latch_response_or_far_out_fails():
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.comparator_trips(trim_bench.draw_results(draw_output(slope=0.0), 1))
+        trim_bench.comparator_trips(with_late(trim_bench.draw_results(draw_output(slope=0.0), 1)))
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.comparator_trips(trim_bench.draw_results(draw_output(trip_mv=9.0), 1))
+        trim_bench.comparator_trips(with_late(trim_bench.draw_results(draw_output(trip_mv=9.0), 1), 9.0))
+
+
+def regenerating(x_mv, trip_mv=0.3, gain=2.0, tau_ns=0.4, end_ns=6.0):
+    """Time and ln - lp of a latch whose imbalance grows from gain mV per mV of input."""
+    time = np.linspace(0.0, end_ns * 1e-9, 601)
+    return time, gain * 1e-3 * (x_mv - trip_mv) * np.exp(time / (tau_ns * 1e-9))
+
+
+def test_late_readings_known_answer_in_both_orders():
+    for pair in ((-0.45, 1.05), (1.05, -0.45)):
+        readings = trim_bench.late_readings([regenerating(x) for x in pair])
+        assert max(abs(value) for value in readings) == pytest.approx(trim_bench.LATE_LEVEL_V * 1e3, rel=1e-3)
+        zero = pair[0] - readings[0] * (pair[1] - pair[0]) / (readings[1] - readings[0])
+        assert zero == pytest.approx(0.3, abs=1e-3)
+        assert np.sign(readings[0]) == np.sign(pair[0] - 0.3)
+
+
+def test_late_readings_that_never_reach_the_level_or_start_there_fail():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.late_readings([regenerating(x, end_ns=0.5) for x in (-0.45, 1.05)])
+    time, imbalance = regenerating(0.5)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.late_readings([(time, imbalance + 0.6), regenerating(-0.5)])
+
+
+def test_latch_wave_reads_wrdata_and_fails_when_garbled_or_missing(tmp_path):
+    time, imbalance = regenerating(1.0)
+    path = tmp_path / 'late.txt'
+    np.savetxt(path, np.column_stack([time, imbalance + 0.2, time, np.full_like(time, 0.2)]))
+    read_time, read_imbalance = trim_bench.latch_wave(str(path))
+    assert np.allclose(read_time, time) and np.allclose(read_imbalance, imbalance)
+    path.write_text(path.read_text().replace('e', 'x', 3))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.latch_wave(str(path))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.latch_wave(str(tmp_path / 'missing.txt'))
 
 
 def test_garbled_or_short_draw_output_fails():
@@ -107,6 +154,90 @@ def test_garbled_or_short_draw_output_fails():
     with open(os.path.join(CASES, 'trim_draw_garbled.txt')) as handle:
         with pytest.raises(trim_bench.BenchError):
             trim_bench.draw_results(handle.read(), 1)
+
+
+def latch_output(ln, lp):
+    """ngspice's output for latch_read on two piecewise-linear latch nodes."""
+    deck = ['latch read', 'vln ln 0 pwl(%s)' % ln, 'vlp lp 0 pwl(%s)' % lp, '.control', 'tran 0.01n 3n']
+    deck += trim_bench.latch_read('a', 0, 'ln', 'lp') + ['.endc', '.end', '']
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, 'latch.sp')
+        with open(path, 'w') as handle:
+            handle.write('\n'.join(deck))
+        done = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=folder, timeout=60)
+    return done.stdout + done.stderr
+
+
+def test_latch_read_at_the_common_mode_known_answer_both_signs():
+    # the common mode dips after the edge, then crosses 0.25 V at 1.2 ns, where the nodes are 0.1 V apart
+    high = '0 0 0.2n -0.05 0.4n 0 1.2n 0.3 2.4n 0.66'
+    low = '0 0 0.2n -0.05 0.4n 0 1.2n 0.2 2.4n 0.44'
+    assert trim_bench.figures(latch_output(high, low), 'a_latch')[0] == pytest.approx(100.0, abs=0.5)
+    assert trim_bench.figures(latch_output(low, high), 'a_latch')[0] == pytest.approx(-100.0, abs=0.5)
+
+
+def test_latch_that_never_reaches_the_read_level_prints_no_reading():
+    output = latch_output('0 0 3n 0.22', '0 0 3n 0.18')
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.figures(output, 'a_latch')
+
+
+# a stand-in latch for the decisions: the input is 2 kohm times the input current, the common
+# mode rises over 2 ns from an edge at 0.2 ns, and the imbalance grows from the input's distance
+# to a trip point that starts short of its final value and reaches it with the common mode
+STAND_IN = """comparator decisions on a stand-in latch
+iinp0 0 bbp0 dc 0
+rp bbp0 0 1k
+iinn0 bbn0 0 dc 0
+rn bbn0 0 1k
+xc0 bbp0 bbn0 copy
+.subckt copy p n
+xana p n ana
+.ends
+.subckt ana p n
+xcmp p n cmp
+.ends
+.subckt cmp p n
+.param edge=0.2n final={final} short={short} gain={gain}
+brise r 0 v = 0.9 * min(1, max(0, (time - edge) / 2n))
+btrip t 0 v = final - short * pow(1 - v(r) / 0.9, 4)
+bgrow g 0 v = gain * (v(p) - v(n) - v(t)) * exp(min(40, max(0, time - edge) / 0.5n))
+bln ln 0 v = v(r) + 0.9 * tanh(v(g))
+blp lp 0 v = v(r) - 0.9 * tanh(v(g))
+.ends
+"""
+
+
+def stand_in_trip(final_mv, short_mv, gain, start_mv):
+    """The comparator trip that trip_lines and comparator_trips find on the stand-in latch."""
+    deck = [STAND_IN.format(final=final_mv * 1e-3, short=short_mv * 1e-3, gain=gain), '.control']
+    deck += trim_bench.working_lines([0]) + ['let gain_0 = 2000', 'let bb0_0 = 0', 'let xa_0 = %g' % (start_mv * 1e-3)]
+    deck += trim_bench.trip_lines([0], 'stand') + ['.endc', '.end', '']
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, 'trip.sp')
+        with open(path, 'w') as handle:
+            handle.write('\n'.join(deck))
+        done = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=folder, timeout=120)
+        output = done.stdout + done.stderr
+        results = {name: trim_bench.figures(output, name) for name in
+                   ('a_input', 'a_latch', 'b_input', 'c_input', 'd_input', 'b_latch')}
+        waves = [trim_bench.latch_wave(os.path.join(folder, trim_bench.late_file('stand', label, 0))) for label in 'cd']
+    results['c_latch'], results['d_latch'] = (np.array([value]) for value in trim_bench.late_readings(waves))
+    return trim_bench.comparator_trips(results)[0], output.count('c_input 0 =')
+
+
+def test_trip_on_a_stand_in_latch_is_the_final_one_in_both_signs():
+    for final, gain in ((0.4, 4.0), (-1.2, -4.0)):
+        trip, pairs = stand_in_trip(final, 0.3, gain, final - 0.5)
+        assert trip == pytest.approx(final, abs=0.01)
+        assert pairs == 1
+
+
+def test_late_pair_moves_when_the_early_zero_is_far_from_the_trip():
+    for short in (3.0, -3.0):
+        trip, pairs = stand_in_trip(0.4, short, 4.0, 0.4 - short * 0.27 - 0.5)
+        assert trip == pytest.approx(0.4, abs=0.01)
+        assert pairs == 2
 
 
 def test_probe_subckt_brings_out_the_tia_inputs():
@@ -235,7 +366,9 @@ def test_draw_deck_feeds_every_copy_from_its_own_bias_cell():
     assert deck.count('xiref vdda vref_supply iref iref_source') == 1
     assert 'xc1 bbp1 bbn1 ifp1 ifn1' in deck
     assert '.nodeset v(xc1.xana.vcm)=0.4' in deck
-    assert deck.count('tran 0.02n %gn' % trim_bench.READ_NS) == 3
+    assert deck.count('tran 0.02n %gn' % trim_bench.READ_END_NS) == 2
+    assert deck.count('tran 0.02n %gn' % trim_bench.LATE_END_NS) == 2
+    assert 'wrdata draw_late_d_1.txt v(xc1.xana.xcmp.ln) v(xc1.xana.xcmp.lp)' in deck
     assert '10u' not in deck
 
 
