@@ -36,6 +36,10 @@ LATE_LEVEL_V = 0.5
 LATE_END_NS = 10.0
 LATE_MOVES = 3
 
+# the preamp's zero is refined where its output at the estimate is beyond this
+REFINE_ABOVE_V = 0.3
+REFINE_STEPS = 3
+
 # the LO's systematic part: three equal windows of whole LO periods after its start-up,
 # moved to where the trap capacitor has settled
 LO_WINDOWS_US = [(0.25, 0.5), (0.5, 0.75), (0.75, 1.0)]
@@ -345,13 +349,45 @@ def trip_lines(ks, name):
     return lines
 
 
+def clamp_line(name, limit):
+    """A let that holds NAME within plus and minus LIMIT; ngspice's control language has no sign
+    function, so the sign is two comparisons."""
+    return ('let %s = %s * (abs(%s) le %g) + %g * ((%s gt 0) - (%s lt 0)) * (abs(%s) gt %g)'
+            % (name, name, name, limit, limit, name, name, name, limit))
+
+
+def zero_lines(ks, preamp):
+    """Secant steps on the preamp's zero, clamped to the search span, while a copy's last
+    preamp output is beyond REFINE_ABOVE_V. A large pre-trim offset compresses the preamp, and
+    the one step from mid-scale then lands some mV from the zero."""
+    limit = SEARCH_MV * 1e-3
+    lines = []
+    for k in ks:
+        lines.append(clamp_line('zero_%d' % k, limit))
+    lines.append('while refine lt %d' % REFINE_STEPS)
+    lines.append('let far = 0')
+    lines += ['let far = far + (abs(py_%d) gt %g)' % (k, REFINE_ABOVE_V) for k in ks]
+    lines += ['if far eq 0', 'break', 'end']
+    for k in ks:
+        lines += current_lines(k, '(zero_%d - bb0_%d) / gain_%d' % (k, k, k))
+    lines.append('op')
+    for k in ks:
+        lines += ['let nx_%d = %s' % (k, input_of(k)), 'let ny_%d = %s' % (k, preamp(k)),
+                  'let zero_%d = nx_%d - ny_%d * (nx_%d - px_%d) / (ny_%d - py_%d)' % ((k,) * 7),
+                  clamp_line('zero_%d' % k, limit),
+                  'let px_%d = nx_%d' % (k, k), 'let py_%d = ny_%d' % (k, k)]
+    lines += ['let refine = refine + 1', 'end']
+    return lines
+
+
 def working_lines(ks):
     """Working values, which live in the constant plot that outlasts every analysis."""
     lines = []
     for k in ks:
         lines += ['let %s_%d = 0' % (name, k) for name in ('bb0', 'y0', 'gain', 'current', 'xa', 'xb', 'da', 'db',
-                                                           'low', 'below', 'sc', 'sd')]
-    return lines + ['let moves = 0', 'let apart = 0']
+                                                           'low', 'below', 'sc', 'sd', 'zero', 'px', 'py',
+                                                           'nx', 'ny')]
+    return lines + ['let moves = 0', 'let apart = 0', 'let refine = 0', 'let far = 0']
 
 
 def draw_deck(header, netlist, copies, analog, values, devices, name='draw'):
@@ -388,8 +424,11 @@ def draw_deck(header, netlist, copies, analog, values, devices, name='draw'):
         lines += ['let gain_%d = (%s - bb0_%d) / %g' % (k, input_of(k), k, shift),
                   'let out = %s' % preamp(k), 'echo "shifted %d = $&out"' % k,
                   'let out = %s' % input_of(k), 'echo "shifted_bb %d = $&out"' % k,
-                  'let xa_%d = bb0_%d - y0_%d * (%s - bb0_%d) / (%s - y0_%d) - %g'
-                  % (k, k, k, input_of(k), k, preamp(k), k, PROBE_STEP_MV * 1e-3)]
+                  'let zero_%d = bb0_%d - y0_%d * (%s - bb0_%d) / (%s - y0_%d)'
+                  % (k, k, k, input_of(k), k, preamp(k), k),
+                  'let px_%d = %s' % (k, input_of(k)), 'let py_%d = %s' % (k, preamp(k))]
+    lines += zero_lines(ks, preamp)
+    lines += ['let xa_%d = zero_%d - %g' % (k, k, PROBE_STEP_MV * 1e-3) for k in ks]
 
     lines += trip_lines(ks, name)
     lines += ['.endc', '.end', '']

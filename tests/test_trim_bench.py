@@ -461,3 +461,38 @@ def test_dac_sources_missing_or_doubled_fail():
         trim_bench.dac_sources(EXTRACTED_DAC.replace('C0 src0', 'X30 src0 ib vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=15\nC0 src0'))
     with pytest.raises(trim_bench.BenchError):
         trim_bench.dac_sources(EXTRACTED_DAC.replace('trim_dac', 'other_dac'))
+
+
+def test_draw_deck_refines_the_preamp_zero_only_when_far():
+    deck = trim_bench.draw_deck('header.spice', 'cells.spice', 1, '* probe\n', {':bbp': 0.4}, SOURCE_DEVICES)
+    assert 'while refine lt %d' % trim_bench.REFINE_STEPS in deck
+    assert 'let far = far + (abs(py_0) gt %g)' % trim_bench.REFINE_ABOVE_V in deck
+    assert 'let zero_0 = nx_0 - ny_0 * (nx_0 - px_0) / (ny_0 - py_0)' in deck
+    # the zero stays within the search span, and the early pair starts one probe step below it
+    assert trim_bench.clamp_line('zero_0', trim_bench.SEARCH_MV * 1e-3) in deck
+    assert 'let xa_0 = zero_0 - %g' % (trim_bench.PROBE_STEP_MV * 1e-3) in deck
+    assert deck.index('while refine') < deck.index('let xa_0 = zero_0')
+
+
+def test_clamp_line_in_ngspice():
+    """The clamp's let, run by ngspice on values inside, above and below the limit."""
+    import shutil
+    import subprocess
+    import tempfile
+    if shutil.which('ngspice') is None:
+        raise AssertionError('ngspice is not installed')
+    lines = ['clamp', '.control']
+    for name, value in (('a', 0.004), ('b', 0.009), ('c', -0.011), ('d', -0.002)):
+        lines += ['let %s = %g' % (name, value), trim_bench.clamp_line(name, 0.006),
+                  'echo "%s = $&%s"' % (name, name)]
+    lines += ['quit', '.endc', '.end', '']
+    with tempfile.TemporaryDirectory() as folder:
+        deck = os.path.join(folder, 'clamp.sp')
+        with open(deck, 'w') as handle:
+            handle.write('\n'.join(lines))
+        output = subprocess.run(['ngspice', '-b', deck], capture_output=True, text=True, timeout=60).stdout
+    values = dict(line.split(' = ') for line in output.splitlines() if ' = ' in line)
+    assert float(values['a']) == pytest.approx(0.004)
+    assert float(values['b']) == pytest.approx(0.006)
+    assert float(values['c']) == pytest.approx(-0.006)
+    assert float(values['d']) == pytest.approx(-0.002)
