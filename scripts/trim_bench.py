@@ -473,22 +473,34 @@ def latch_wave(path):
     return time, data[:, 1] - data[:, 3]
 
 
-def late_readings(waves):
-    """Both imbalances, in mV, where the larger first reaches LATE_LEVEL_V."""
+def late_readings(waves, reversals=None):
+    """Both imbalances, in mV, where the larger first reaches LATE_LEVEL_V. A latch that still
+    reverses after that point, so that the readings agree in sign and the final decisions do
+    not, is read at each one's own crossing instead, which puts the trip at the middle of the
+    pair; such a pair is counted in reversals."""
     crossings = []
     for time, imbalance in waves:
         size = np.abs(imbalance)
         above = np.nonzero(size >= LATE_LEVEL_V)[0]
         if len(above) == 0:
+            crossings.append(None)
             continue
         j = above[0]
         if j == 0:
             raise BenchError('a late decision starts beyond the read level')
         crossings.append(np.interp(LATE_LEVEL_V, size[j - 1:j + 1], time[j - 1:j + 1]))
-    if not crossings:
+    if all(when is None for when in crossings):
         raise BenchError('no late decision reaches %g V' % LATE_LEVEL_V)
-    when = min(crossings)
-    return [float(np.interp(when, time, imbalance)) * 1e3 for time, imbalance in waves]
+    when = min(when for when in crossings if when is not None)
+    readings = [float(np.interp(when, time, imbalance)) * 1e3 for time, imbalance in waves]
+    finals = [imbalance[-1] for _, imbalance in waves]
+    if np.sign(readings[0]) == np.sign(readings[1]) and np.sign(finals[0]) * np.sign(finals[1]) < 0 \
+            and None not in crossings:
+        readings = [float(np.interp(own, time, imbalance)) * 1e3
+                    for own, (time, imbalance) in zip(crossings, waves)]
+        if reversals is not None:
+            reversals.append(1)
+    return readings
 
 
 def comparator_trips(results):
@@ -796,14 +808,17 @@ def main():
     # one channel copy to a deck, each with a seed of its own: the cost of a deck grows
     # faster than its copy count (one copy about 2 s, four about 19 s at tt)
     parts = []
+    reversals = []
     for draw in range(DRAWS):
         name = 'draw_%d' % draw
         text = draw_deck(header_for(DRAW_SEED + draw), netlist, 1, analog, start, devices, name)
         part = draw_results(run_deck(folder, name, text), 1)
         waves = [latch_wave(os.path.join(folder, late_file(name, label, 0))) for label in 'cd']
-        part['c_latch'], part['d_latch'] = (np.array([value]) for value in late_readings(waves))
+        part['c_latch'], part['d_latch'] = (np.array([value]) for value in late_readings(waves, reversals))
         parts.append(part)
     results = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+    print('note: %d of %d late pairs reversed after the read level and were read at their own crossings'
+          % (len(reversals), DRAWS))
 
     offsets = results['mid']
     check_draws_differ('pre-trim offset (mV)', offsets, 1e-3)

@@ -132,6 +132,29 @@ def test_late_readings_that_never_reach_the_level_or_start_there_fail():
         trim_bench.late_readings([(time, imbalance + 0.6), regenerating(-0.5)])
 
 
+def piecewise(points):
+    """Time and ln - lp through the given (ns, V) corners."""
+    time = np.linspace(0.0, 6e-9, 601)
+    return time, np.interp(time, [t * 1e-9 for t, _ in points], [v for _, v in points])
+
+
+def test_late_readings_of_a_reversing_latch_take_each_crossing_in_both_orders():
+    # the lower input leads the wrong way at first and reverses after the other has decided
+    reversing = piecewise([(0, 0), (1.7, -0.04), (2.0, 0.11), (2.3, 0.5), (3.0, 1.8), (6, 1.8)])
+    deciding = piecewise([(0, 0), (1.0, -0.08), (1.7, -0.5), (2.5, -1.8), (6, -1.8)])
+    for waves, inputs in (([reversing, deciding], (2.0, 3.5)), ([deciding, reversing], (3.5, 2.0))):
+        reversals = []
+        readings = trim_bench.late_readings(waves, reversals)
+        assert reversals == [1]
+        assert readings[inputs.index(2.0)] == pytest.approx(500.0, rel=1e-3)
+        assert readings[inputs.index(3.5)] == pytest.approx(-500.0, rel=1e-3)
+        zero = inputs[0] - readings[0] * (inputs[1] - inputs[0]) / (readings[1] - readings[0])
+        assert zero == pytest.approx(2.75, abs=1e-3)
+    reversals = []
+    trim_bench.late_readings([regenerating(x) for x in (-0.45, 1.05)], reversals)
+    assert reversals == []
+
+
 def test_latch_wave_reads_wrdata_and_fails_when_garbled_or_missing(tmp_path):
     time, imbalance = regenerating(1.0)
     path = tmp_path / 'late.txt'
