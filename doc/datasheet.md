@@ -16,11 +16,11 @@ antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO
 | Block | Contents |
 |---|---|
 | mixer | switch quad, precharge pair, diode-connected replica, gate resistors (drawn) |
-| lo_input | LO coupling capacitors, 400 ohm termination with its centre tap bypassed to vssa, gate clamp |
+| lo_input | LO coupling capacitors, 400 ohm termination with its centre tap bypassed to vssa, gate clamp (drawn) |
 | tia | two-stage Miller OTA with pfet_01v8_lvt inputs, resistive CMFB, R_F of 16.7 kohm, C_F, C_in (drawn) |
-| trim_dac | 6-bit binary-weighted pfet sources with steering pairs, half-step element, common-mode sink |
-| comparator | two resistively loaded preamp stages, StrongARM latch, SR latch |
-| bias | iref input with its power-down disconnect, vcm at 2/9 of vdda from a switched divider with the replica current returned, 10 uA references |
+| trim_dac | 6-bit binary-weighted pfet sources with steering pairs, half-step element, common-mode sink (drawn) |
+| comparator | two resistively loaded preamp stages, StrongARM latch, SR latch (drawn) |
+| bias | iref input with its power-down disconnect, vcm at 2/9 of vdda from a switched divider with the replica current returned, 10 uA references (drawn) |
 | sar_ctrl | enable synchroniser, settling wait, successive approximation, cal_done |
 
 ## Ports
@@ -79,35 +79,35 @@ The range covers about 20 sigma of the pre-trim offset each way, and the compara
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit da10622 with an empty HOME, on 2026-12-20: `signoff run` on signoff/antsubrx.toml, signoff/mixer.toml and signoff/tia.toml, all three SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples where the row says so. Under source, "extracted core" means the channel with the extracted mixer and TIA and the other cells as schematics, and "model" means the real-number model with its parameters from block runs that the same bench made at that corner.
+Every figure below is from `.ci/run` on a clean clone of commit 340e7fb with an empty HOME, on 2026-12-21: `signoff run` on signoff/antsubrx.toml and the six cell configurations, all SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples where the row says so. Under source, "extracted channel" means the channel with the mixer, LO input, TIA, bias and comparator extracted and the trim DAC as schematic (its extraction is judged in its own configuration, and its place in the channel is on signoff/pending), and "model" means the real-number model with its parameters from block runs that the same bench made at that corner. The curves below are from the earlier sign-off run of da10622, on the channel with the mixer and TIA extracted.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 30.96 dB (33.84 dB at tt) | ss_hot | extracted core |
-| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 28.87 dB | ss_hot | extracted core |
-| conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 30.79 dB | ss_hot | extracted mixer |
-| phase of g_p against g_n at 200 MHz | 175 to 185 deg | 180.57 deg (179.76 at ss_cold) | ff_hot | extracted core |
-| fundamental rejection, 202 MHz against 401 MHz at -70 dBm | at least 30 dB | 46.96 dB | ss_cold | extracted core |
-| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted core |
-| same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted core |
-| calibrated output offset | at most 4 mV | 0.32 mV | ss_cold | extracted core |
-| same, 5 mismatch samples | at most 4 mV | 1.80 mV | tt sample 5 | extracted core |
-| drift after cal_done, code held | at most 0.3 mV | 0.094 mV | ss_cold | extracted core |
-| same, 5 mismatch samples | at most 0.3 mV | 0.139 mV | tt sample 5 | extracted core |
-| trimmed output offset, abs(mean) + 3 sigma, 10,000 model channels | at most 8 mV | 3.39 mV | ff_hot | model |
-| trim range over four pre-trim sigmas, worse direction | at least 1 | 3.75 | ss_hot | transistor draws |
-| largest trim DAC step, output-referred | at most 4 mV | 1.21 mV | ss_cold | schematic |
-| same, 10 mismatch samples | at most 4 mV | 1.70 mV | tt sample 1 | schematic |
-| comparator offset sigma, 20 samples | at most 2 mV | 0.71 mV | tt | schematic |
-| preamp gain at the trip point | at least 20 | 30.4 | ss_hot | schematic |
-| pre-trim output offset sigma, 20 samples | reported | 1.51 mV | tt | extracted core |
-| phase margin, differential loop | at least 55 deg | 60.2 deg | ss_hot | extracted core |
-| phase margin, common-mode loop | at least 55 deg | 63.2 deg | ss_hot | extracted core |
-| enabled analog supply current | at most 0.6 mA | 0.452 mA | tt | extracted core |
-| analog power-down current | at most 1.5 uA | 0.0057 uA | ff_hot | extracted core |
-| model against transistors, conversion gain | at most 1 dB | 0.072 dB | ff_hot | model and extracted core |
-| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.64 dBm | ss_cold | model |
-| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 28.75 dB | ff_hot | extracted core, missed |
+| conversion gain, 401 MHz at -70 dBm into 1 MHz | at least 26 dB | 30.97 dB (33.84 dB at tt) | ss_hot | extracted channel |
+| conversion gain, 406 MHz into 6 MHz | at least 26 dB | 28.87 dB | ss_hot | extracted channel |
+| conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 30.81 dB | ss_hot | extracted mixer |
+| phase of g_p against g_n at 200 MHz | 175 to 185 deg | 180.57 deg (179.76 at ss_cold) | ff_hot | extracted channel |
+| fundamental rejection, 202 MHz against 401 MHz at -70 dBm | at least 30 dB | 47.24 dB | ff_hot | extracted channel |
+| enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted channel |
+| same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted channel |
+| calibrated output offset | at most 4 mV | 0.33 mV | ss_cold | extracted channel |
+| same, 5 mismatch samples | at most 4 mV | 1.43 mV | tt sample 3 | extracted channel |
+| drift after cal_done, code held | at most 0.3 mV | 0.074 mV | ss_cold | extracted channel |
+| same, 5 mismatch samples | at most 0.3 mV | 0.142 mV | tt sample 2 | extracted channel |
+| trimmed output offset, abs(mean) + 3 sigma, 10,000 model channels | at most 8 mV | 4.08 mV | ff_hot | model |
+| trim range over four pre-trim sigmas, worse direction | at least 1 | 3.64 | ss_hot | transistor draws |
+| largest trim DAC step, output-referred | at most 4 mV | 1.21 mV | ss_cold | channel, DAC as schematic |
+| same, 10 mismatch samples | at most 4 mV | 1.50 mV | tt sample 4 | channel, DAC as schematic |
+| comparator offset sigma, 20 samples | at most 2 mV | 0.71 mV | tt | extracted channel |
+| preamp gain at the trip point | at least 20 | 31.8 | ss_hot | extracted channel |
+| pre-trim output offset sigma, 20 samples | reported | 2.14 mV | tt | extracted channel |
+| phase margin, differential loop | at least 55 deg | 59.9 deg | ss_hot | extracted channel |
+| phase margin, common-mode loop | at least 55 deg | 62.9 deg | ss_hot | extracted channel |
+| enabled analog supply current | at most 0.6 mA | 0.451 mA | tt | extracted channel |
+| analog power-down current | at most 1.5 uA | 0.0060 uA | ff_hot | extracted channel |
+| model against transistors, conversion gain | at most 1 dB | 0.073 dB | ss_cold | model and extracted channel |
+| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.73 dBm | ss_cold | model |
+| noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 28.74 dB | ff_hot | extracted channel, missed |
 | failures of the SAR bench around the model | 0 | 0 of 10,863 cases | Icarus | RTL and model |
 | unknown SAR outputs after reset | 0 | 0 | Icarus | RTL |
 | SAR setup slack, slow and fast corners, 5% derate | at least 0 ns | 1.27 ns | ss_n40C_1v60 | routed layout |
@@ -115,13 +115,17 @@ Every figure below is from `.ci/run` on a clean clone of commit da10622 with an 
 | SAR routing and antenna violations | 0 | 0 | | routed layout |
 | SAR leakage (reported) | | 1540 nW | ff_100C_1v95 | routed layout |
 | IF return of the RF side, per pin, 1 to 6 MHz | at most 125 ohm | 53 ohm | every corner | application circuit |
-| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.10 mV | tt | extracted core |
+| DAC settling, input-referred error at the strobe | at most 0.5 mV | 0.10 mV | tt | extracted channel |
 | headroom, smallest V_DS - V_DSsat | at least 50 mV | 157 mV | ss_cold | schematic |
-| TIA input impedance at 1 MHz | at most 200 ohm | 135 ohm | ss_cold | extracted core |
-| output common mode | 0.3 to 0.5 V | 0.361 V (0.447 V at ff_hot) | ss_hot | extracted core |
-| same, 20 mismatch samples | 0.3 to 0.5 V | 0.354 V | tt sample 19 | extracted core |
-| same, 20 mismatch samples at ss_hot and ss_cold | 0.3 to 0.5 V | 0.307 V | ss_cold sample 19 | extracted core |
-| DRC and LVS of the mixer and the TIA | clean, match | clean, match | | layout |
+| TIA input impedance at 1 MHz | at most 200 ohm | 135 ohm | ss_cold | extracted channel |
+| output common mode | 0.3 to 0.5 V | 0.359 V (0.444 V at ff_hot) | ss_hot | extracted channel |
+| same, 20 mismatch samples | 0.3 to 0.5 V | 0.443 V (0.371 V least) | tt sample 7 | extracted channel |
+| same, 20 mismatch samples at ss_hot and ss_cold | 0.3 to 0.5 V | 0.326 V | ss_cold sample 9 | extracted channel |
+| DRC and LVS of all six cells | clean, match | clean, match | | layout |
+| DAC step on the extracted trim DAC (trim_dac configuration) | at most 4 mV | 1.19 mV | ss_cold | extracted DAC |
+| comparator offset sigma on the extracted comparator, 20 samples (comparator configuration) | at most 2 mV | 0.81 mV | tt | extracted comparator |
+| conversion gain on the extracted LO input (lo_input configuration) | at least 26 dB | 30.55 dB | ss_hot | extracted LO input |
+| power-down current on the extracted bias (bias configuration) | at most 1.5 uA | 0.0057 uA | ff_hot | extracted bias |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken from .noise at 1 MHz with one switch of each side frozen on, against the source noise of both sidebands carried by the conversion gain. It misses its stretch bound, and doc/notes.md gives the analysis and the attempts. The SAR's leakage is read at the hottest fast Liberty of the kit (100 C), 15 C above the specification's point. The flow does not time strobe against the clock at the gate that makes comp_clk.
 
@@ -145,8 +149,30 @@ Trimmed output offset of 10,000 model channels through the SAR. Each channel com
 
 Fundamental and third-order output of the model for two tones at 401.0 and 401.1 MHz, with the 1:1 and 3:1 lines fitted to the measured levels. The third-order terms of the switches and of the TIA come from transistor runs at the same corner.
 
+## Layout
+
+Every analog cell is drawn by its Magic script in layout/ with the kit's device generators, and passes the kit's KLayout DRC deck, Magic's full rules and LVS in its own sign-off configuration. Areas are the bounding boxes of the drawn cells.
+
+| Cell | Width x height (um) | Area (um2) | Matching |
+|---|---|---|---|
+| mixer | 24.0 x 58.7 | 1,409 | switch quad mirrored about its axis, gate resistors matched |
+| lo_input | 132.0 x 104.2 | 13,754 | mirror-symmetric about the LO axis: coupling capacitors, termination resistors and the bypass (two mirrored 2 x 2 MIM arrays) |
+| tia | 247.1 x 118.0 | 29,157 | input pair cross-quad with dummies, R_F and the sense resistors interleaved between dummies |
+| bias | 78.4 x 81.5 | 6,396 | reference diode and the five mirror outputs interdigitated in one row with dummies, the divider as eleven equal bars (two for RVCM, seven for RTOP, dummies at the ends) beside the vcm mirror |
+| trim_dac | 189.8 x 117.7 | 22,333 | the 369 unit sources of the six bits, the half step, the reference and the sink reference in one common-centroid array of 39 rows with dummy rows and fingers, the two sinks interdigitated |
+| comparator | 201.5 x 102.8 | 20,703 | both preamp pairs cross-quads with dummies, loads interleaved with dummies at both ends, degeneration resistors side by side, StrongARM and SR latch mirrored about one axis |
+| all six | | 93,752 | |
+
 ![Mixer layout](mixer_layout.png)
+
+![LO input layout](lo_input_layout.png)
 
 ![TIA layout](tia_layout.png)
 
-The mixer and the TIA as drawn by layout/mixer.tcl and layout/tia.tcl, rendered by scripts/layout_png.py.
+![Bias layout](bias_layout.png)
+
+![Trim DAC layout](trim_dac_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+The six cells as drawn by their scripts at commit 00aba7f, rendered by scripts/layout_png.py with each device cell's or instance's name written over it.

@@ -71,7 +71,7 @@ The CMFB's degenerated split tail had a transresistance of about 75 kohm, which 
 The first extraction gave 53.0 (DM) and 51.3 (CM) degrees at ss_hot, because the routing tracks ran the whole width with the p and n nets side by side. Shorter tracks with quiet nets between them gave 55.8 and 51.9; CCM and a tighter placement 56.5 and 66.3; Miller caps of 0.58 pF and R_F 2% higher 59.9 and 71.9 degrees. Via stacks too close to the MIM plates (capm.2b_a, capm.11) moved 2 um away.
 
 ### Headroom bench with drawn cells
-An extraction renumbers the devices, so the headroom bench could not read the operating points of the mixer's replica feed and the TIA once they were drawn. The bench takes those two cells from their schematics under their own names (build/xschem/CELL_op.spice, made by the build). The extraction adds capacitance only, so the operating point is unchanged.
+An extraction renumbers the devices, so the headroom bench could not read the operating points of the mixer's replica feed and the TIA once they were drawn. The bench takes every cell whose margins it reads (bias, mixer, TIA, trim DAC and comparator) from its schematic under its own name (build/xschem/CELL_op.spice, made by the build). The drawn cells move the operating point little (vcm reads 2.7 mV lower with the drawn divider, and the comparator's drawn loads extract about 4% above their schematic values), so the margins read from the schematics stand for the drawn cells to within a few millivolts.
 
 ### Wake drift after power-down
 The search ran on a moving baseline: mismatch samples read -11.4, +8.3 and -9.9 mV at the MSB decision against settled values near 0, +2.7 and +1.3 mV, and drifted back with about 2 us. A run at code 32 from power-down at tt showed the cause. vg charged about 2.9 pF (CVG and both C_LO through the gate resistors) from the 1.5 uA replica feed, so it reached 1.05 V only at 1.5 us; the replica's current flows into vcm, so vcm completed only then too. The RF pins lagged the IF nodes by up to 18 mV while the switches were still off, and the 20 and 19 pF DC blocks recharged unevenly, leaving a differential on the trap capacitor (1.3 nF) that discharged through the two sides' switches (about 2.5 us). The output followed about ten times that. A precharge pair alone, released at 1 us, still drifted, because vg and vcm were still moving.
@@ -221,6 +221,45 @@ The channel deck's reltol of 5e-4 had been checked on the gains alone. At tt, on
 
 KLU also saves 6 to 12% on the pretrim, dac_settle, gain and model decks with the same figures (offset 0.2860 against 0.2866 mV, settling error 0.1045 in both, gains equal to 0.001 dB). It does not help the trim bench or the common_mode bench, whose short decks are set by their parse, and it breaks .noise, so the noise bench switches to it only for the transient after the noise analysis (its figures did not move). The gain bench now ends at 2 us with its window over 1 to 2 us, which reads the same gains to 0.001 dB as 1 to 3 us at tt and ss_hot, and the noise bench's gain run ends at 1.5 us with its window over 0.5 to 1.5 us (33.847 dB at tt either way).
 
+### LO input drawn
+The LO input is drawn mirror-symmetric about the LO axis (layout/lo_input.tcl): the two 22 by 22 um coupling capacitors face each other across the axis, the termination resistors and the gate clamp sit on it, and the 14.6 pF centre-tap bypass is two mirrored 2 by 2 arrays of 30 by 30 um units with lo_mid on a met4 bus above and vssa on one below. The coupling capacitors now have their top plates on the gates: the bottom plate's 12.5 fF to the substrate falls on the LO source, and each gate sees 1.85 fF. The schematic lost its two 20 fF wire-load estimates. On the gain bench at tt (mixer and TIA as schematics) the extracted cell reads 33.33 and 30.22 dB against 33.34 and 30.22 dB on its schematic.
+
+### Bias drawn
+The mirror row is one diffusion of 36 fingers (W=4 L=1), in pairs that share a drain, with a dummy finger at each end; each device's pair positions sum to zero, so every output's centroid sits on the diode's. The divider is eleven 1.41 by 44 um bars with a dummy at each end, RVCM bars 4 and 6 and RTOP bars 1, 2, 3, 5, 7, 8 and 9, both centred on bar 5, placed under the mirror row beside MPT and CVCM. XMSW is drawn as two W=5 devices, because the kit's generator puts alternate gate contacts of a multi-finger L=0.15 device at the bottom, which the shared mos procedure does not connect (one gate floated in the first extraction). With nine equal bars the divider gives exactly 2/9, where the schematic's two resistors give 0.2234 to 0.2240 through their end resistance, so the output common mode reads 2.6 to 2.8 mV lower at every corner on the extracted bias (0.4025 against 0.4052 V at tt, 0.3605 against 0.3632 V at ss_cold). The power-down current reads 0.00569 against 0.00553 uA at ff_hot; wiring capacitance and the doubled drain area of XMSW were ruled out as the cause of that 0.16 nA, which was not found.
+
+### Trim DAC drawn
+The 369 unit sources (W=1 L=15) are one common-centroid array of 39 rows: each row is two strips of six fingers either side of the centre line (an outer dummy, two pairs that share a drain stripe and a single unit at the centre end), rows 0 and 38 are dummies, and the bottom half is the top half turned 180 degrees about the centre. Bits 1 to 5 and XMcr have their centroids at the array's centre, the reference is 0.31 um off it, and bit 0 is the finger next to the centre. The half element cannot be symmetric, because XMh1 has no terminal on vdda and cannot end a strip, so it sits just right of the centre with XMh0 beside it. Two n-tap rows cross the array, because sources in its middle were more than 15 um from a tap. The sinks XMcp and XMcn are two rows of ten fingers in the pattern p p n n n n p p over n n p p p p n n, with dummies at the ends. Each bit's drains reach their own met3 track, and vssa runs between iout_p and iout_n in the channel, which cut their coupling from 16.2 to 4.5 fF. The shared mos procedure shorted drain to body on the W=0.5 switches and left their source and drain pads 0.12 um apart, so the script has its own copy (mosb). The script turns Magic's background DRC off, which took it from over 10 minutes to seconds. On the dac bench the extracted cell reads the same steps as its schematic to 1e-4 mV (1.131 mV at tt, 1.189 mV at ss_cold), the differential phase margin at ss_hot reads 61.9 against 60.0 degrees, and the DAC settling error at ss_cold 0.130 against 0.093 mV. The extraction lists the sources with their terminals in either order and under new names, so the trim bench now finds each bit's source by its nets.
+
+### Comparator drawn
+Both preamp pairs are common-centroid cross-quads with dummies, the loads of each stage are A B B A series bars with dummies at both ends, XRt1 and XRt2 sit side by side at one width, and the StrongARM and its SR latch are mirrored about one axis (ln and lp carry 25.45 and 25.69 fF, pa and pb 8.805 and 8.802 fF). Its six resistors moved from W=1, which the kit cannot draw, to W=1.41 with lengths that keep their values within 0.1%. The drawn latch decides in 3.05 ns at tt against 1.15 ns on the schematic, because ln and lp carry about 25 fF of wiring against the 3 fF estimated. The comparator bench read each decision 5 ns after the clock edge, which at ss_cold and ss_hot counted slow decisions as the other one and gave a false offset near 1.2 mV; it now reads at 25 ns, with the same figures at tt and the same cost. The trim bench read each decision at 1.2 ns, which failed at ss_cold with the extracted latch (and at ff_hot on the schematic once its wire loads were gone). It now reads two early decisions where the latch's common mode rises through 0.25 V, so that a slow latch is read at the same stage as a fast one, and finds the trip between a late pair either side of their zero, read once the latch has regenerated. Against a fine bisection on the same draws the trip is within 0.035 mV at tt and ss_cold and 0.098 mV at ff_hot. On the comparator bench at tt the extracted cell reads an offset sigma of 0.808 mV over 20 samples against 0.816 mV on its schematic, a preamp gain of 44.9 against 43.0 (the drawn loads extract about 4% above their schematic values) and a systematic offset of 0.117 mV against 0.023 mV, mostly from the remaining difference between ln and lp.
+
+### Planted circuit faults after the cells were drawn
+Both circuit faults were patches of schematics (the iref switch's gate tied to vdda in xschem/bias.sch, and a DAC reference of 30 units in xschem/trim_dac.sch). A bench simulates a drawn cell's extraction, which the sign-off first matches against the schematic, so once the cells are drawn a patch of the schematic alone stops the run with a mismatch rather than moving a figure. Each fault now makes the same slip in the layout and in the schematic and builds the layouts. The iref fault ties the gate of both halves of XMSW to vdda in layout/bias.tcl (10.07 uA at ff_hot on the powerdown bench). A 30-unit reference is no small change of the drawn array, so the DAC fault keeps the reference drains on ib only in the three rows about the array's centre and ties the other 282 to vdda, with XMref at 18 units and the 282 off devices in the schematic: each step is about 17 times too large, and trim.offset_mv reads 12.31 mV at tt with the extracted DAC (60% of the model channels above 4 mV). Two other DAC slips were tried first at tt. The drains of the bit 4 and bit 5 groups swapped where they leave the array (in both views) read 5.54 mV, under the 8 mV limit, with 4% of the channels above 4 mV, because a permuted binary DAC still reaches every code and the SAR mostly recovers. A reference of 36 units read 8.80 mV, too close to the limit to rely on. The swap also left a pre-trim offset near -19 mV at mid-scale, where the preamp is compressed, and the trim bench's one secant step from mid-scale put its first decisions 6 to 9 mV from the trip, so its late pair did not straddle the trip after three moves and the bench stopped with an error rather than a figure. The preamp's zero is now refined by up to three more secant steps, clamped to the 6 mV search span, whenever the preamp output at the estimate is beyond 0.3 V. Without a fault the trim bench then read 2.76 mV at ss_cold and, in the sign-off run of 340e7fb, 3.59 to 4.08 mV over the corners with the trim DAC as schematic in the channel.
+
+### Trim bench: a latch that reverses after the read level
+In the first sign-off run with all six cells drawn, draw 21 of the trim bench at ff_hot stopped the bench. Its early pair put the trip at 1.28 mV, the late pair either side of it (0.53 and 2.03 mV) decided the same way, and after one move (2.03 and 3.53 mV) the final decisions differed but the readings did not: at 2.03 mV the latch led towards lp until about 1.7 ns and then reversed and ended on ln, after the other decision had already crossed the read level. Such a pair is now read at each wave's own crossing of the read level, which puts the trip at the middle of the pair (2.78 mV), and the bench counts these pairs in its log (one of 48 at ff_hot, where trim.offset_mv reads 3.09 mV).
+
+### Channel drift with the extracted trim DAC
+The first sign-off run with all six cells extracted (commit b303e42) missed post_cal_drift_mismatch: 0.342 mV at tt sample 2 against 0.3 mV, with the five samples at 0.116 to 0.342 mV (0.139 mV at most on commit da10622). The nominal figure at tt rose from 0.079 to 0.130 mV and the time for the baseband to come within 2 mV of its final value from 4.54 to 5.555 us, with the same codes. Channel runs at tt (samples 1 and 2 where given), all on that commit, located it:
+
+| Run | post_cal_drift_mv | settle_us |
+|---|---|---|
+| all six extracted | 0.130 (0.280, 0.342) | 5.555 |
+| comparator as schematic | 0.131 (0.287, 0.343) | 5.555 |
+| trim DAC as schematic | 0.064 (0.113, 0.142) | 4.545 |
+| all six extracted, reltol 1e-4 and xtrtol 1 | 0.139 | 5.555 |
+| DAC extraction without the capacitors of its source, srch, hmid and output nodes | 0.051 | 4.54 |
+| same, keeping those to ib and to the outputs | 0.066 | 4.54 |
+| without those of src0 to src3 only (keeping ib and the outputs) | 0.089 | 4.54 |
+| without the couplings of the source nodes to t, tb, half, halfb, cmg, en and enb | 0.111 | 4.54 |
+| without the couplings between source nodes | 0.124 | 5.555 |
+| without those of src4 and src5 | 0.122 | 5.555 |
+| without those of srch and hmid | 0.112 | 5.555 |
+| without the couplings of the source nodes to ib | 0.114 | 5.555 |
+| without the capacitors of the outputs | 0.139 | 5.555 |
+
+So the drift comes from the wiring capacitance of the DAC's source nodes, which the schematic's estimates put far lower: src0 to src5 read 34, 45, 45, 59, 98 and 115 fF extracted against 3, 4, 6, 10, 18 and 34 fF estimated, and srch 30 against 2 fF. Much of it is coupling between the source tracks, which run side by side in the met3 channel next to the half-step lines (src0 to halfb 7.5 fF, src0 to src1 11 fF, src3 to src4 19.6 fF, src4 to src5 35.9 fF, src5 to ib 43 fF). A probe at tt shows the TIA's input common mode falling from 0.4215 V at 3.45 us to 0.412 V at cal_done and 0.403 V at 9.5 us, with every source node following it within its switch drop, and a 264 uV differential spike at the virtual ground when the half step is released. The mechanism that turns the source-node capacitance into the differential drift was not established, and no fix has been tried yet. Until one is, the channel configuration simulates the trim DAC's schematic (the other five cells extracted), the drawn DAC is judged by its own configuration, and signoff/pending says so.
+
 ## Unmet figures
 
 ### Noise figure (stretch row)
@@ -308,7 +347,38 @@ Every row holds at every crossing, with the supplies apart too. Earlier runs of 
 
 ## CPU time
 
-The sign-off of commit da10622 (.ci/run on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) took 1,117 s of wall time (18.6 minutes) and 6,518 CPU seconds (user 6,377 s, sys 141 s), about 109 CPU minutes, against the target of 25 minutes and 150 CPU minutes. At 109 CPU minutes a 2-core machine would need about 55 minutes. The table gives each bench's time over all its runs in that sign-off, from the first and last file of each run folder. Each ngspice run is one thread, so on the full machine this is close to its CPU time.
+The sign-off of commit 340e7fb (.ci/run on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) took 2,084 s of wall time (34.7 minutes) and 11,836 CPU seconds (user 11,630 s, sys 205 s), about 197 CPU minutes, above the target of 30 minutes and 170 CPU minutes. The run before it, on commit b303e42 with the trim DAC extracted in the channel (and which failed on the drift and on the trim bench at ff_hot), took 1,401 s and 7,630 CPU seconds (127 minutes). The two runs simulate nearly the same netlists, and the later one's channel run at tt took 9.0 minutes of wall time against 6.2 minutes for the same bench run alone an hour earlier, so each CPU second bought less work in the later run; no second measurement was made. The table gives each bench's time in the run of 340e7fb, from the first and last file of each run folder; a folder is written when its run is queued, so a bench queued behind others (powerdown) shows its wait too.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| channel | 9 | 93.0 |
+| pretrim | 24 | 19.1 |
+| trim | 4 | 18.0 |
+| powerdown (with its wait in the queue) | 1 | 15.8 |
+| dac_settle | 4 | 10.9 |
+| noise | 4 | 10.8 |
+| model | 4 | 7.8 |
+| comparator | 24 | 7.5 |
+| common_mode | 40 | 5.8 |
+| dac | 14 | 4.6 |
+| flow | 1 | 4.0 |
+| sar, stability, tia_zin, headroom, rfport, sar_reset | 18 | 1.6 |
+
+The four planted faults took 530 s and the six cell configurations about 4 minutes of wall time together.
+
+The channel at tt before and after the cells were drawn (commit da10622 with the mixer and TIA extracted, against all six extracted on commit 00aba7f, and the run of 340e7fb with the trim DAC as schematic):
+
+| Figure at tt | da10622 | all six extracted | 340e7fb |
+|---|---|---|---|
+| conversion gain at 401 MHz | 33.841 dB | 33.802 dB | 33.844 dB |
+| conversion gain at 406 MHz | 30.393 dB | 30.384 dB | 30.397 dB |
+| calibrated offset | 0.297 mV | 0.273 mV | 0.304 mV |
+| drift after cal_done | 0.079 mV | 0.130 mV | 0.064 mV |
+| supply current | 0.4518 mA | 0.4515 mA | 0.4515 mA |
+
+No figure moved by more than 0.2 dB or 0.2 mV at tt. The drift's rise with the extracted trim DAC and its miss over the mismatch samples are in Channel drift with the extracted trim DAC, above.
+
+The sign-off of commit da10622 took 1,117 s of wall time (18.6 minutes) and about 109 CPU minutes, with the channel at 45.4 minutes over its nine runs.
 
 | Bench | Runs | Minutes |
 |---|---|---|
