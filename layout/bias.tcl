@@ -162,12 +162,6 @@ set ytop [expr {2.5 + [llength $nets] * 1.2 + 0.3}]
 proc ybot {cell} { global ext ytop; return [expr {$ytop - [lindex $ext($cell) 1]}] }
 proc ytopof {cell} { global ext; return [expr {-1.0 - [lindex $ext($cell) 3]}] }
 set x 0.0
-proc next {cell} {
-    global x ext
-    set x0 [expr {$x - [lindex $ext($cell) 0]}]
-    set x [expr {$x0 + [lindex $ext($cell) 2] + 1.5}]
-    return $x0
-}
 
 # top row: input switch, pull-down, mirror row and level shifter loads
 place msw msw_a [next msw] [ybot msw] {S nref D iref G en B vssa} m4

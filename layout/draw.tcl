@@ -57,13 +57,18 @@ proc mos {cell model W L nf {so 0.9} {go 0} {tie 1}} {
     r m1 [expr {$go - 0.15}] [expr {$yt + $g0}] [expr {$go + 0.15}] $yg
     stack $go $yg m1
 
+    # on a narrow short device the drain pad drops below the source pad, which would sit
+    # beside it
     set ys [expr {$yt - 0.17}]
-    set yd [expr {$yb + 0.17}]
+    set yc [expr {$yb + 0.17}]
+    set yd $yc
+    if {$P < 0.46 && $ys - $yd < 0.46} { set yd [expr {$ys - 0.5}] }
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $P}]
         if {$k % 2 == 0} {
             sq m1 $x $ys 0.32; sq via1 $x $ys 0.26; set lasts $x
         } else {
+            if {$yd != $yc} { r m1 [expr {$x - 0.115}] $yd [expr {$x + 0.115}] $yc }
             sq m1 $x $yd 0.32; sq via1 $x $yd 0.26
             if {![info exists firstd]} { set firstd $x }
         }
@@ -78,8 +83,11 @@ proc mos {cell model W L nf {so 0.9} {go 0} {tie 1}} {
     if {$tie} {
         sq m1 [expr {-$rx}] $ys 0.32; sq via1 [expr {-$rx}] $ys 0.26
     } else {
-        stack $rx 0 m1
-        lappend term($cell) B [list $rx 0]
+        # an untied body's stack goes on the ring above the drain strap where that strap
+        # runs through the ring's middle
+        set ybody [expr {abs($yd) < 0.5 ? $wf / 2 + 0.45 : 0}]
+        stack $rx $ybody m1
+        lappend term($cell) B [list $rx $ybody]
     }
     set ext($cell) [list [expr {$xs - 0.3}] [expr {-$wf / 2 - $yh}] [expr {$xd + 0.3}] [expr {$yg + 0.3}]]
     save [sub $cell]
@@ -186,6 +194,14 @@ proc mim {cell side} {
     set ext($cell) [list [expr {-$side / 2.0 - 0.93}] [expr {-$side / 2.0 - 0.2}] \
         [expr {$side / 2.0 + 0.93}] [expr {$side / 2.0 + 0.2}]]
     save [sub $cell]
+}
+
+# next x of a row of cells placed left to right, 1.5 um apart, from the global x
+proc next {cell} {
+    global x ext
+    set x0 [expr {$x - [lindex $ext($cell) 0]}]
+    set x [expr {$x0 + [lindex $ext($cell) 2] + 1.5}]
+    return $x0
 }
 
 # placement in the top cell; stubs are collected per net, met4 from the top row

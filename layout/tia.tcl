@@ -31,12 +31,6 @@ set ytop 30.0
 proc ybot {cell} { global ext ytop; return [expr {$ytop - [lindex $ext($cell) 1]}] }
 proc ytopof {cell} { global ext; return [expr {-1.0 - [lindex $ext($cell) 3]}] }
 set x 0.0
-proc next {cell} {
-    global x ext
-    set x0 [expr {$x - [lindex $ext($cell) 0]}]
-    set x [expr {$x0 + [lindex $ext($cell) 2] + 1.5}]
-    return $x0
-}
 
 place moffref moffref [next moffref] [ybot moffref] {S vdda D ib G en} m4
 place mref mref [next mref] [ybot mref] {S vdda D ib G ib} m4

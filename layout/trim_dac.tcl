@@ -48,64 +48,6 @@ proc ring {cell kind gw gh} {
     save [sub $cell]
 }
 
-# draw.tcl's mos for narrow devices. Its drain pad drops below the source pad where the two
-# would sit side by side, and an untied body gets its stack on the ring above the drain strap,
-# which on a narrow device runs through the ring's middle where mos puts it.
-proc mosb {cell model W L nf {so 0.9} {go 0} {tie 1}} {
-    global term ext
-    set wf [expr {double($W) / $nf}]
-    set P [expr {$L + 0.29}]
-    if {[string match n* $model]} {
-        set c 0.155; set g0 0.16; set g1 0.39; set yh 0.84
-    } else {
-        set c 0.18; set g0 0.205; set g1 0.435; set yh 0.92
-    }
-    set yt [expr {$wf / 2 - $c}]
-    set yb [expr {-$wf / 2 - $c}]
-    set x0 [expr {-$nf * $P / 2}]
-    set rx [expr {-$x0 + 0.57}]
-    fresh [sub $cell]
-    box 0 0 0 0
-    sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [list w $wf l $L nf $nf guard 1 topc 1 botc 0 viagl 100 viagr 100 viagt 0 viagb 0]]
-
-    r m1 [expr {$x0 + 0.1}] [expr {$yt + $g0}] [expr {-$x0 - 0.1}] [expr {$yt + $g1}]
-    set yg [expr {$wf / 2 + $yh + 0.5}]
-    r m1 [expr {$go - 0.15}] [expr {$yt + $g0}] [expr {$go + 0.15}] $yg
-    stack $go $yg m1
-
-    set ys [expr {$yt - 0.17}]
-    set yc [expr {$yb + 0.17}]
-    set yd $yc
-    if {$P < 0.46 && $ys - $yd < 0.46} { set yd [expr {$ys - 0.5}] }
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$x0 + $k * $P}]
-        if {$k % 2 == 0} {
-            sq m1 $x $ys 0.32; sq via1 $x $ys 0.26; set lasts $x
-        } else {
-            r m1 [expr {$x - 0.115}] $yd [expr {$x + 0.115}] $yc
-            sq m1 $x $yd 0.32; sq via1 $x $yd 0.26
-            if {![info exists firstd]} { set firstd $x }
-        }
-    }
-    set xs [expr {-$rx - $so}]
-    set xd [expr {$rx + $so}]
-    r m2 [expr {$xs - 0.28}] [expr {$ys - 0.17}] [expr {$lasts + 0.16}] [expr {$ys + 0.17}]
-    r m2 [expr {$firstd - 0.16}] [expr {$yd - 0.17}] [expr {$xd + 0.28}] [expr {$yd + 0.17}]
-    stack $xs $ys m2
-    stack $xd $yd m2
-    set term($cell) [list S [list $xs $ys] D [list $xd $yd] G [list $go $yg]]
-    if {$tie} {
-        sq m1 [expr {-$rx}] $ys 0.32; sq via1 [expr {-$rx}] $ys 0.26
-    } else {
-        set ybody [expr {$wf / 2 + 0.45}]
-        stack $rx $ybody m1
-        lappend term($cell) B [list $rx $ybody]
-    }
-    set ext($cell) [list [expr {$xs - 0.3}] [expr {-$wf / 2 - $yh}] [expr {$xd + 0.3}] [expr {$yg + 0.3}]]
-    save [sub $cell]
-}
-
 proc via1 {x y} { sq m1 $x $y 0.32; sq via1 $x $y 0.26 }
 proc exitpad {x y} { sq m3 $x $y 0.5; sq via3 $x $y 0.32; sq m4 $x $y 0.5 }
 
@@ -114,8 +56,8 @@ strip sinkrow nfet_01v8 2 8 10
 
 # devices of the rows about the channel
 mos invp pfet_01v8 1 0.35 1
-mosb invn nfet_01v8 0.5 0.15 1
-mosb switch nfet_01v8 0.5 0.5 1 0.9 0 0
+mos invn nfet_01v8 0.5 0.15 1
+mos switch nfet_01v8 0.5 0.5 1 0.9 0 0
 mos diode nfet_01v8 2 8 1
 
 # unit array. Rows 0 and 38 are dummies, row 19 is the centre. Each row has a left and a right
@@ -381,12 +323,6 @@ place array array 0 $yarray {} m4
 
 # bottom row: sinks, their diode, then the steering pairs
 set x -96.0
-proc next {cell} {
-    global x ext
-    set x0 [expr {$x - [lindex $ext($cell) 0]}]
-    set x [expr {$x0 + [lindex $ext($cell) 2] + 1.5}]
-    return $x0
-}
 place sinks sinks [next sinks] [ytopof sinks] {P iout_p N iout_n G cmg S vssa} m2
 place diode cd [next diode] [ytopof diode] {S vssa D cmg G cmg} m2
 foreach k {5 4 3 2 1 0} {

@@ -228,7 +228,7 @@ The LO input is drawn mirror-symmetric about the LO axis (layout/lo_input.tcl): 
 The mirror row is one diffusion of 36 fingers (W=4 L=1), in pairs that share a drain, with a dummy finger at each end; each device's pair positions sum to zero, so every output's centroid sits on the diode's. The divider is eleven 1.41 by 44 um bars with a dummy at each end, RVCM bars 4 and 6 and RTOP bars 1, 2, 3, 5, 7, 8 and 9, both centred on bar 5, placed under the mirror row beside MPT and CVCM. XMSW is drawn as two W=5 devices, because the kit's generator puts alternate gate contacts of a multi-finger L=0.15 device at the bottom, which the shared mos procedure does not connect (one gate floated in the first extraction). With nine equal bars the divider gives exactly 2/9, where the schematic's two resistors give 0.2234 to 0.2240 through their end resistance, so the output common mode reads 2.6 to 2.8 mV lower at every corner on the extracted bias (0.4025 against 0.4052 V at tt, 0.3605 against 0.3632 V at ss_cold). The power-down current reads 0.00569 against 0.00553 uA at ff_hot; wiring capacitance and the doubled drain area of XMSW were ruled out as the cause of that 0.16 nA, which was not found.
 
 ### Trim DAC drawn
-The 369 unit sources (W=1 L=15) are one common-centroid array of 39 rows: each row is two strips of six fingers either side of the centre line (an outer dummy, two pairs that share a drain stripe and a single unit at the centre end), rows 0 and 38 are dummies, and the bottom half is the top half turned 180 degrees about the centre. Bits 1 to 5 and XMcr have their centroids at the array's centre, the reference is 0.31 um off it, and bit 0 is the finger next to the centre. The half element cannot be symmetric, because XMh1 has no terminal on vdda and cannot end a strip, so it sits just right of the centre with XMh0 beside it. Two n-tap rows cross the array, because sources in its middle were more than 15 um from a tap. The sinks XMcp and XMcn are two rows of ten fingers in the pattern p p n n n n p p over n n p p p p n n, with dummies at the ends. Each bit's drains reach their own met3 track, and vssa runs between iout_p and iout_n in the channel, which cut their coupling from 16.2 to 4.5 fF. The shared mos procedure shorted drain to body on the W=0.5 switches and left their source and drain pads 0.12 um apart, so the script has its own copy (mosb). The script turns Magic's background DRC off, which took it from over 10 minutes to seconds. On the dac bench the extracted cell reads the same steps as its schematic to 1e-4 mV (1.131 mV at tt, 1.189 mV at ss_cold), the differential phase margin at ss_hot reads 61.9 against 60.0 degrees, and the DAC settling error at ss_cold 0.130 against 0.093 mV. The extraction lists the sources with their terminals in either order and under new names, so the trim bench now finds each bit's source by its nets.
+The 369 unit sources (W=1 L=15) are one common-centroid array of 39 rows: each row is two strips of six fingers either side of the centre line (an outer dummy, two pairs that share a drain stripe and a single unit at the centre end), rows 0 and 38 are dummies, and the bottom half is the top half turned 180 degrees about the centre. Bits 1 to 5 and XMcr have their centroids at the array's centre, the reference is 0.31 um off it, and bit 0 is the finger next to the centre. The half element cannot be symmetric, because XMh1 has no terminal on vdda and cannot end a strip, so it sits just right of the centre with XMh0 beside it. Two n-tap rows cross the array, because sources in its middle were more than 15 um from a tap. The sinks XMcp and XMcn are two rows of ten fingers in the pattern p p n n n n p p over n n p p p p n n, with dummies at the ends. Each bit's drains reach their own met3 track, and vssa runs between iout_p and iout_n in the channel, which cut their coupling from 16.2 to 4.5 fF. The shared mos procedure shorted drain to body on the W=0.5 switches (its body stack sat where their drain strap runs) and left the source and drain pads of the W=0.5 L=0.15 inverters 0.12 um apart. mos in layout/draw.tcl now drops the drain pad of such a narrow short device below its source pad and puts an untied body's stack above the drain strap where that strap runs through the ring's middle; the other cells' GDS is unchanged by it. The script turns Magic's background DRC off, which took it from over 10 minutes to seconds. Other failures met while drawing it: the placement loop never ended where floating-point rounding left x inside a blocked span (x now steps 0.05 um past it); mcon spacing at the tap-ring corners (vias now on the vertical sides only); 300 latch-up markers, for sources and drains more than 15 um from an n-tap (the two n-tap rows); a notch in the vssa track where two stubs of one net were 0.63 um apart (the script now stops with an error on such a pair); and n-well spacing errors when the array was moved 2.5 um towards the top row (the 3.3 um gap was kept). On the dac bench the extracted cell reads the same steps as its schematic to 1e-4 mV (1.131 mV at tt, 1.189 mV at ss_cold), the differential phase margin at ss_hot reads 61.9 against 60.0 degrees, and the DAC settling error at ss_cold 0.130 against 0.093 mV. The extraction lists the sources with their terminals in either order and under new names, so the trim bench now finds each bit's source by its nets.
 
 ### Comparator drawn
 Both preamp pairs are common-centroid cross-quads with dummies, the loads of each stage are A B B A series bars with dummies at both ends, XRt1 and XRt2 sit side by side at one width, and the StrongARM and its SR latch are mirrored about one axis (ln and lp carry 25.45 and 25.69 fF, pa and pb 8.805 and 8.802 fF). Its six resistors moved from W=1, which the kit cannot draw, to W=1.41 with lengths that keep their values within 0.1%. The drawn latch decides in 3.05 ns at tt against 1.15 ns on the schematic, because ln and lp carry about 25 fF of wiring against the 3 fF estimated. The comparator bench read each decision 5 ns after the clock edge, which at ss_cold and ss_hot counted slow decisions as the other one and gave a false offset near 1.2 mV; it now reads at 25 ns, with the same figures at tt and the same cost. The trim bench read each decision at 1.2 ns, which failed at ss_cold with the extracted latch (and at ff_hot on the schematic once its wire loads were gone). It now reads two early decisions where the latch's common mode rises through 0.25 V, so that a slow latch is read at the same stage as a fast one, and finds the trip between a late pair either side of their zero, read once the latch has regenerated. Against a fine bisection on the same draws the trip is within 0.035 mV at tt and ss_cold and 0.098 mV at ff_hot. On the comparator bench at tt the extracted cell reads an offset sigma of 0.808 mV over 20 samples against 0.816 mV on its schematic, a preamp gain of 44.9 against 43.0 (the drawn loads extract about 4% above their schematic values) and a systematic offset of 0.117 mV against 0.023 mV, mostly from the remaining difference between ln and lp.
