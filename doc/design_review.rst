@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and reported only the faults that they could show. A second review of the plan and the specification added case R1. Reviews of the first cut and of the signed-off channel added R2 to R19. The table gives each failing case, its severity, the fix and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and reported only the faults that they could show. A second review of the plan and the specification added case R1. Reviews of the first cut, of the signed-off channel and of its datasheet added R2 to R20. The table gives each failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - stretch
      - The loads and the CMFB diodes are nfet_01v8_lvt at the same W/L. The noise figure estimate falls from 33.3 to 28.8 dB at tt with this change alone (27.6 dB with the LO fixes, 28.7 dB at ff_hot) and is still missed.
      - noise bench at every corner (noise_figure row, pending with its best figure); doc/notes.md gives the noise budget.
+   * - R20
+     - The datasheet gave 2 pF per baseband pin as a most (lighter loads cut the common-mode margin) and the fundamental rejection without switch mismatch, which adds its own f_LO term.
+     - moderate
+     - Both statements narrowed.
+     - Documents only; no bench.

@@ -39,7 +39,7 @@ Figures are from `.ci/run` on a clean clone of commit 340e7fb with an empty HOME
 | conversion gain, 406 MHz into 6 MHz | at least 26 dB | 28.87 dB | ss_hot | extracted channel |
 | conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 30.81 dB | ss_hot | extracted mixer |
 | phase of g_p against g_n at 200 MHz | 175 to 185 deg | 180.57 deg (179.76 at ss_cold) | ff_hot | extracted channel |
-| fundamental rejection, 202 MHz against 401 MHz at -70 dBm | at least 30 dB | 47.24 dB | ff_hot | extracted channel |
+| fundamental rejection, 202 MHz against 401 MHz at -70 dBm, over the corners without mismatch | at least 30 dB | 47.24 dB | ff_hot | extracted channel |
 | enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted channel |
 | same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted channel |
 | calibrated output offset | at most 4 mV | 0.33 mV | ss_cold | extracted channel |
@@ -53,8 +53,8 @@ Figures are from `.ci/run` on a clean clone of commit 340e7fb with an empty HOME
 | comparator offset sigma, 20 samples | at most 2 mV | 0.71 mV | tt | extracted channel |
 | preamp gain at the trip point | at least 20 | 31.8 | ss_hot | extracted channel |
 | pre-trim output offset sigma, 20 samples | reported | 2.14 mV | tt | extracted channel |
-| phase margin, differential loop | at least 55 deg | 59.9 deg | ss_hot | extracted channel |
-| phase margin, common-mode loop | at least 55 deg | 62.9 deg | ss_hot | extracted channel |
+| phase margin, differential loop, 2 pF on each of bb_p and bb_n | at least 55 deg | 59.9 deg | ss_hot | extracted channel |
+| phase margin, common-mode loop, 2 pF on each of bb_p and bb_n | at least 55 deg | 62.9 deg | ss_hot | extracted channel |
 | enabled analog supply current | at most 0.6 mA | 0.451 mA | tt | extracted channel |
 | analog power-down current | at most 1.5 uA | 0.0060 uA | ff_hot | extracted channel |
 | model against transistors, conversion gain | at most 1 dB | 0.073 dB | ss_cold | model and extracted channel |

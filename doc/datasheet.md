@@ -32,7 +32,7 @@ antsubrx converts the 401 to 406 MHz MedRadio band to a low IF of |f_RF - 2 f_LO
 | iref | in | 10 uA into the IP from a pfet source on vdda; disconnected in power-down |
 | clk_cal | in | 2 MHz calibration clock, CMOS at vddd |
 | en | in | enable, high is on, asynchronous |
-| bb_p, bb_n | out | differential baseband at vcm (2/9 of vdda, 0.4 V at 1.8 V), for 2 pF on each pin |
+| bb_p, bb_n | out | differential baseband at vcm (2/9 of vdda, 0.4 V at 1.8 V), for at least 2 pF on each pin (a lighter load lowers the common-mode loop's phase margin) |
 | cal_done | out | high once the trim code is final, low in power-down |
 | trim5 to trim0 | out | trim code, mid-scale 32 |
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
@@ -54,7 +54,7 @@ The trap returns the IF current made by the switches at under 60 ohm per pin fro
 
 The common mode of the LO pins is set on chip. The centre tap of the 400 ohm termination is bypassed to vssa by 14.6 pF, so the gates are driven in antiphase whatever common mode the balun leaves, and the balun's own centre tap may be open, grounded or absent. The termination carries no DC current, so a DC level on the LO pins draws none.
 
-What the chip cannot correct is a phase error between the two balun outputs, which reaches the gates as a common mode in quadrature and gives the switch conductance a term at f_LO. A -70 dBm tone at 202 MHz then reaches the IF at 2 MHz. A lattice with equal capacitors has its loss in one inductor arm, and with a Q of 15 its outputs sit 3.8 degrees from antiphase, which puts that 2 MHz output only 28 dB below the 1 MHz output of a 401 MHz tone. The capacitors above are retuned for balance with that loss, and the gates then sit 179.8 to 180.6 degrees apart over the corners, with a rejection of 47.0 to 57.8 dB. On a linear model of the lattice, capacitors within 1% keep the outputs within 1.6 degrees of antiphase (a rejection near 35 dB), while two capacitors or two inductors 2% off in opposite directions leave 3 degrees (near 30 dB).
+What the chip cannot correct is a phase error between the two balun outputs, which reaches the gates as a common mode in quadrature and gives the switch conductance a term at f_LO. A -70 dBm tone at 202 MHz then reaches the IF at 2 MHz. A lattice with equal capacitors has its loss in one inductor arm, and with a Q of 15 its outputs sit 3.8 degrees from antiphase, which puts that 2 MHz output only 28 dB below the 1 MHz output of a 401 MHz tone. The capacitors above are retuned for balance with that loss, and the gates then sit 179.8 to 180.6 degrees apart over the corners without mismatch, with a rejection of 47.0 to 57.8 dB (sign-off run of da10622). On a linear model of the lattice, capacitors within 1% keep the outputs within 1.6 degrees of antiphase (a rejection near 35 dB), while two capacitors or two inductors 2% off in opposite directions leave 3 degrees (near 30 dB). Mismatch between the two switches of a side adds an f_LO term of its own, which antiphase gates do not cancel, and with it the rejection falls below 30 dB in some mismatch samples. The channel bench reads the rejection at the corners without mismatch.
 
 ## Calibration sequence
 
@@ -87,7 +87,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 340e7fb with an 
 | conversion gain, 406 MHz into 6 MHz | at least 26 dB | 28.87 dB | ss_hot | extracted channel |
 | conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 30.81 dB | ss_hot | extracted mixer |
 | phase of g_p against g_n at 200 MHz | 175 to 185 deg | 180.57 deg (179.76 at ss_cold) | ff_hot | extracted channel |
-| fundamental rejection, 202 MHz against 401 MHz at -70 dBm | at least 30 dB | 47.24 dB | ff_hot | extracted channel |
+| fundamental rejection, 202 MHz against 401 MHz at -70 dBm, over the corners without mismatch | at least 30 dB | 47.24 dB | ff_hot | extracted channel |
 | enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted channel |
 | same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted channel |
 | calibrated output offset | at most 4 mV | 0.33 mV | ss_cold | extracted channel |
@@ -101,8 +101,8 @@ Every figure below is from `.ci/run` on a clean clone of commit 340e7fb with an 
 | comparator offset sigma, 20 samples | at most 2 mV | 0.71 mV | tt | extracted channel |
 | preamp gain at the trip point | at least 20 | 31.8 | ss_hot | extracted channel |
 | pre-trim output offset sigma, 20 samples | reported | 2.14 mV | tt | extracted channel |
-| phase margin, differential loop | at least 55 deg | 59.9 deg | ss_hot | extracted channel |
-| phase margin, common-mode loop | at least 55 deg | 62.9 deg | ss_hot | extracted channel |
+| phase margin, differential loop, 2 pF on each of bb_p and bb_n | at least 55 deg | 59.9 deg | ss_hot | extracted channel |
+| phase margin, common-mode loop, 2 pF on each of bb_p and bb_n | at least 55 deg | 62.9 deg | ss_hot | extracted channel |
 | enabled analog supply current | at most 0.6 mA | 0.451 mA | tt | extracted channel |
 | analog power-down current | at most 1.5 uA | 0.0060 uA | ff_hot | extracted channel |
 | model against transistors, conversion gain | at most 1 dB | 0.073 dB | ss_cold | model and extracted channel |
