@@ -79,7 +79,7 @@ The range covers about 20 sigma of the pre-trim offset each way, and the compara
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 340e7fb with an empty HOME, on 2026-12-21: `signoff run` on signoff/antsubrx.toml and the six cell configurations, all SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples where the row says so. Under source, "extracted channel" means the channel with the mixer, LO input, TIA, bias and comparator extracted and the trim DAC as schematic (its extraction is judged in its own configuration, and its place in the channel is on signoff/pending), and "model" means the real-number model with its parameters from block runs that the same bench made at that corner. The curves below are from the earlier sign-off run of da10622, on the channel with the mixer and TIA extracted.
+Every figure below is from `.ci/run` on a clean clone of commit e85b924 with an empty HOME, on 2026-12-21: `signoff run` on signoff/antsubrx.toml and the six cell configurations, all SIGNOFF PASS. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), or over fixed-seed mismatch samples where the row says so. Under source, "extracted channel" means the channel with the mixer, LO input, TIA, bias and comparator extracted and the trim DAC as schematic (its extraction is judged in its own configuration, and its place in the channel is on signoff/pending), and "model" means the real-number model with its parameters from block runs that the same bench made at that corner. The curves below are from the earlier sign-off run of da10622, on the channel with the mixer and TIA extracted.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 340e7fb with an 
 | conversion gain, 406 MHz into 6 MHz | at least 26 dB | 28.87 dB | ss_hot | extracted channel |
 | conversion gain, extracted mixer with the TIA as schematic (mixer configuration) | at least 26 dB | 30.81 dB | ss_hot | extracted mixer |
 | phase of g_p against g_n at 200 MHz | 175 to 185 deg | 180.57 deg (179.76 at ss_cold) | ff_hot | extracted channel |
-| fundamental rejection, 202 MHz against 401 MHz at -70 dBm, over the corners without mismatch | at least 30 dB | 47.24 dB | ff_hot | extracted channel |
+| fundamental rejection, 202 MHz against 401 MHz at -70 dBm, over the corners without mismatch | at least 30 dB | 47.23 dB | ss_cold | extracted channel |
 | enable to cal_done, baseband within 2 mV | at most 8 us | 6.00 us | every corner | extracted channel |
 | same, 5 mismatch samples | at most 8 us | 6.00 us | tt | extracted channel |
 | calibrated output offset | at most 4 mV | 0.33 mV | ss_cold | extracted channel |
@@ -106,7 +106,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 340e7fb with an 
 | enabled analog supply current | at most 0.6 mA | 0.451 mA | tt | extracted channel |
 | analog power-down current | at most 1.5 uA | 0.0060 uA | ff_hot | extracted channel |
 | model against transistors, conversion gain | at most 1 dB | 0.073 dB | ss_cold | model and extracted channel |
-| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.73 dBm | ss_cold | model |
+| IIP3, two tones at 401.0 and 401.1 MHz (stretch) | at least -12 dBm | -10.74 dBm | ss_cold | model |
 | noise figure, .noise estimate with the switches frozen (stretch) | at most 15 dB | 28.74 dB | ff_hot | extracted channel, missed |
 | failures of the SAR bench around the model | 0 | 0 of 10,863 cases | Icarus | RTL and model |
 | unknown SAR outputs after reset | 0 | 0 | Icarus | RTL |

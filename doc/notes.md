@@ -347,6 +347,8 @@ Every row holds at every crossing, with the supplies apart too. Earlier runs of 
 
 ## CPU time
 
+The sign-off of commit e85b924 (.ci/run on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) took 951 s of wall time (15.9 minutes) and 4,818 CPU seconds (user 4,684 s, sys 134 s), about 80 CPU minutes, within the target of 30 minutes and 170 CPU minutes. Its extractions are those of the run of 340e7fb below (the six layouts were compared by layer XOR and their extractions by sorted element lists), and its figures, compared with the datasheet's table row by row, agree to the digits given but two, which the datasheet now takes from this run: the fundamental rejection's worst is 47.23 dB at ss_cold beside 47.24 dB at ff_hot, the corner given before, and IIP3 reads -10.737 dBm, given before as -10.73. The channel's nine runs took 159 to 202 s each (29.9 minutes over the nine, from the first and last file of each run folder) against 93.0 minutes, so the difference lies in the machine or its load rather than in the netlists, and a run on a slower machine can again exceed the target. The next largest shares were the pre-trim bench (6.4 minutes over 24 runs), dac_settle (3.4) and noise (2.9).
+
 The sign-off of commit 340e7fb (.ci/run on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) took 2,084 s of wall time (34.7 minutes) and 11,836 CPU seconds (user 11,630 s, sys 205 s), about 197 CPU minutes, above the target of 30 minutes and 170 CPU minutes. The run before it, on commit b303e42 with the trim DAC extracted in the channel (and which failed on the drift and on the trim bench at ff_hot), took 1,401 s and 7,630 CPU seconds (127 minutes). The two runs simulate nearly the same netlists, and the later one's channel run at tt took 9.0 minutes of wall time against 6.2 minutes for the same bench run alone an hour earlier, so each CPU second bought less work in the later run; no second measurement was made. The table gives each bench's time in the run of 340e7fb, from the first and last file of each run folder; a folder is written when its run is queued, so a bench queued behind others (powerdown) shows its wait too.
 
 | Bench | Runs | Minutes |
