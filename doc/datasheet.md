@@ -54,7 +54,7 @@ The trap returns the IF current made by the switches at under 60 ohm per pin fro
 
 The common mode of the LO pins is set on chip. The centre tap of the 400 ohm termination is bypassed to vssa by 14.6 pF, so the gates are driven in antiphase whatever common mode the balun leaves, and the balun's own centre tap may be open, grounded or absent. The termination carries no DC current, so a DC level on the LO pins draws none.
 
-What the chip cannot correct is a phase error between the two balun outputs, which reaches the gates as a common mode in quadrature and gives the switch conductance a term at f_LO. A -70 dBm tone at 202 MHz then reaches the IF at 2 MHz. A lattice with equal capacitors has its loss in one inductor arm, and with a Q of 15 its outputs sit 3.8 degrees from antiphase, which puts that 2 MHz output only 28 dB below the 1 MHz output of a 401 MHz tone. The capacitors above are retuned for balance with that loss, and the gates then sit 179.8 to 180.6 degrees apart over the corners without mismatch, with a rejection of 47.0 to 57.8 dB (sign-off run of da10622). On a linear model of the lattice, capacitors within 1% keep the outputs within 1.6 degrees of antiphase (a rejection near 35 dB), while two capacitors or two inductors 2% off in opposite directions leave 3 degrees (near 30 dB). Mismatch between the two switches of a side adds an f_LO term of its own, which antiphase gates do not cancel, and with it the rejection falls below 30 dB in some mismatch samples. The channel bench reads the rejection at the corners without mismatch.
+What the chip cannot correct is a phase error between the two balun outputs, which reaches the gates as a common mode in quadrature and gives the switch conductance a term at f_LO. A -70 dBm tone at 202 MHz then reaches the IF at 2 MHz. A lattice with equal capacitors has its loss in one inductor arm, and with a Q of 15 its outputs sit 3.8 degrees from antiphase, which puts that 2 MHz output only 28 dB below the 1 MHz output of a 401 MHz tone. The capacitors above are retuned for balance with that loss, and over the corners without mismatch the gates then sit 179.8 to 180.6 degrees apart, with a rejection of 47.2 to 58.9 dB (Characteristics, below). On a linear model of the lattice, capacitors within 1% keep the outputs within 1.6 degrees of antiphase (a rejection near 35 dB), while two capacitors or two inductors 2% off in opposite directions leave 3 degrees (near 30 dB). Mismatch between the two switches of a side adds an f_LO term of its own, which antiphase gates do not cancel, and with it the rejection falls below 30 dB in some mismatch samples. The channel bench reads the rejection at the corners without mismatch.
 
 ## Calibration sequence
 

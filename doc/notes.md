@@ -306,7 +306,7 @@ The rfport bench reaches its operating point only through ngspice's transient fa
 
 With vdda below vddd, a high comparator output (vdda level) drives a kit buffer on vddd whose pfet is not fully off: 103 nA of vddd current at ff and 85 C with vdda at 1.62 V and vddd at 1.98 V, 0.28 nA at tt, while the output is high (the latch keeps its last state in power-down). The logic level is right both ways. A level shifter on vddd inside the comparator would remove it, at the cost of a new port on the comparator and the top; it is not built.
 
-The fundamental rejection rests on the LO balun's phase balance and, under mismatch, on the match between the switches of a side (datasheet). The linear model of the lattice with its loads keeps the outputs within 1.6 degrees of antiphase for capacitors within 1% (a rejection near 35 dB), and leaves 3 degrees (near 30 dB) for two capacitors or two inductors 2% off in opposite directions, so the application circuit asks for the balance rather than for parts alone (datasheet).
+The fundamental rejection rests on the LO balun's phase balance (LO balun phase balance, above) and on the match between the two switches of a side, which the datasheet's application circuit states. No bench reads the rejection over mismatch.
 
 The headroom bench reads the StrongARM input pair (MSa, MSb) with the clock low, when it carries no current, so its margin there is a static reading.
 
